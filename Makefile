@@ -2,11 +2,52 @@ CONFIG := signoff/mahcurrentadc.toml
 RESULTS := build/signoff/mahcurrentadc/spec/values.csv
 IIN ?= 0.5u
 
-.PHONY: all build convert unit-test signoff budget budget-check test clean
+LAYOUT_CELLS := bias integrator comparator dac modulator
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: all build layout crossings convert unit-test signoff budget budget-check test clean
 
 all: build
 
-build: build/decimator
+build: build/decimator layout
+
+# Each cell is drawn in a folder of its own. The generators name a device cell
+# after its parameters, so the leaves' folders may hold the same device under
+# the same name. The modulator reads the four leaves from their folders.
+layout: $(foreach cell,$(LAYOUT_CELLS),build/layout/$(cell)/$(cell).mag)
+
+build/layout/%.mag:
+	rm -rf $(dir $@)
+	mkdir -p $(dir $@)
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$(notdir $*).tcl > magic.log 2>&1
+	test -f $@ || { tail -20 $(dir $@)magic.log; exit 1; }
+
+build/layout/modulator/modulator.mag: $(foreach cell,bias integrator comparator dac,build/layout/$(cell)/$(cell).mag)
+$(foreach cell,$(LAYOUT_CELLS),$(eval build/layout/$(cell)/$(cell).mag: layout/$(cell).tcl))
+
+# Runs outside CI, recorded in doc/crossings.rst: each block's short benches
+# at the crossings of the specification's ranges, the power-up orders, the
+# over-range recovery and more inputs of the whole chain at typical.
+CROSSINGS := ff_hot_low ss_bcs ff_wcs ss_hot_low ff_cold_high
+CROSSING_BENCHES := conveyor_dc conveyor_ac integrator_ac dac_dc dac_pulse dac_runs startup comparator clkgen
+
+crossings: build
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+		signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner \
+			--out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
+	done
+	signoff sim $(CONFIG) powerup --corner tt --at order=0,1,2 --out build/crossings/powerup > build/crossings/powerup.log 2>&1
+	signoff sim $(CONFIG) overrange --corner tt --at sign=1,-1 --out build/crossings/overrange > build/crossings/overrange.log 2>&1
+	signoff sim $(CONFIG) chain --corner tt --at iin=-0.75u,-0.25u,0.1u,0.25u,0.75u --out build/crossings/chain > build/crossings/chain.log 2>&1
+	tail -n 3 build/crossings/*.log
+
+# picture of the drawn core for the documents
+doc/core_layout.png: build/layout/modulator/modulator.mag doc/plot_layout.py
+	cd build/layout/modulator && CELL=modulator magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/gds.tcl > gds.log 2>&1
+	GDS=build/layout/modulator/modulator.gds LYP=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp PNG=$@ \
+		klayout -zz -r doc/plot_layout.py
 
 build/decimator: rtl/decimator.sv
 	mkdir -p build
@@ -22,6 +63,7 @@ unit-test: build
 
 signoff: build
 	signoff run $(CONFIG)
+	signoff run signoff/modulator.toml
 
 budget:
 	tclsh budget/budget.tcl

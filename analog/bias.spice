@@ -16,7 +16,7 @@ xtn_d vtn vtn vss vss sg13_hv_nmos w=6u l=20u          $ 4 nMOS units, diode
 
 * nMOS cascode gate, unit current into a weak diode
 xcn_in vcn vtp vdda vdda sg13_hv_pmos w=3u l=20u       $ unit
-xcn_d vcn vcn vss vss sg13_hv_nmos w=0.5u l=30u        $ 1/9 unit W/L, leaves about 0.4 V across a unit under a 1.5u/2u cascode
+xcn_d vcn vcn vss vss sg13_hv_nmos w=0.5u l=30u        $ 1/4.5 unit W/L, leaves about 0.4 V across a unit under a 1.5u/2u cascode
 
 * pMOS cascode gate
 xcp_in vcp vtn vss vss sg13_hv_nmos w=1.5u l=20u       $ unit
@@ -29,10 +29,4 @@ xdec_vcn vcn vss cap_cmim w=18u l=18u                  $ 0.5 pF
 xdec_vcp vdda vcp cap_cmim w=18u l=18u                 $ 0.5 pF
 xdec_vtn vtn vss cap_cmim w=18u l=18u                  $ 0.5 pF
 xdec_vtp vdda vtp cap_cmim w=18u l=18u                 $ 0.5 pF
-
-* wire loads
-xwire_vcn vcn vss cparasitic c=30f
-xwire_vcp vcp vss cparasitic c=30f
-xwire_vtn vtn vss cparasitic c=30f
-xwire_vtp vtp vss cparasitic c=30f
 .ends bias

@@ -45,14 +45,18 @@ xmout_cap m_out vss cap_cmim w=5.7u l=5.7u $ 50 fF
 
 * slave latch
 * The slave switch opens on the slow phi2 ramp, so s swings slowly. sb squares it up,
-* and q and qb are both taken after sb, one stage apart.
+* and q and qb are both taken after sb, one stage apart. The slave opens 11 to 25 ns
+* after a CLK edge, when ngspice's time steps have grown again, so sb and q_in carry
+* capacitance like the other nodes that switch between clock edges.
 xsa_n s phi2 m_out vss sg13_hv_nmos w=1u l=0.45u $ switch
 xsa_p s phi2b m_out vdda sg13_hv_pmos w=2.5u l=0.45u $ wider than its nMOS so s rises as fast as it falls
 xs_cap s vss cap_cmim w=5.7u l=5.7u $ 50 fF
 xsb_n sb s vss vss sg13_hv_nmos w=0.45u l=0.45u $ minimum, light load
 xsb_p sb s vdda vdda sg13_hv_pmos w=1u l=0.45u $ balanced against the nMOS
+xsb_cap sb vss cap_cmim w=4.4u l=4.4u $ 32 fF, spreads the slave's flip over a few time steps
 xqin_n q_in sb vss vss sg13_hv_nmos w=0.45u l=0.45u $ minimum, adds only a short delay to the q path
 xqin_p q_in sb vdda vdda sg13_hv_pmos w=1u l=0.45u $ balanced against the nMOS
+xqin_cap q_in vss cap_cmim w=4.4u l=4.4u $ 32 fF, as xsb_cap
 xsfb_n s q vss vss sg13_hv_nmos w=0.45u l=20u $ keeper on q, so sb drives the qb stage alone
 xsfb_p s q vdda vdda sg13_hv_pmos w=0.45u l=20u $ keeper, loses to xmout through the switch
 
@@ -61,11 +65,4 @@ xq_n q q_in vss vss sg13_hv_nmos w=1.3u l=0.45u $ drives 40 fF of DAC switch gat
 xq_p q q_in vdda vdda sg13_hv_pmos w=2.5u l=0.45u $ about 2:1 against the nMOS, edges within 0.4 ns of qb over corners
 xqb_n qb sb vss vss sg13_hv_nmos w=1.3u l=0.45u $ same as xq_n, for matched edges
 xqb_p qb sb vdda vdda sg13_hv_pmos w=2.5u l=0.45u $ same as xq_p, for matched edges
-
-* wiring
-xwire_gain gain vss cparasitic c=3f
-xwire_dec dec vss cparasitic c=5f
-xwire_sharp sharp vss cparasitic c=5f
-xwire_mb mb vss cparasitic c=5f
-xwire_m_out m_out vss cparasitic c=5f
 .ends comparator

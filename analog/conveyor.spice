@@ -21,7 +21,7 @@ xload_ref load_mid_ref load_ref vdda vdda sg13_hv_pmos w=40u l=2u  $ 80 um2, kee
 xload_we load_mid_we load_ref vdda vdda sg13_hv_pmos w=40u l=2u    $ matches xload_ref
 xlcasc_ref load_ref vcload load_mid_ref vdda sg13_hv_pmos w=20u l=1u  $ wide and short, low Vsg
 xlcasc_we gn vcload load_mid_we vdda sg13_hv_pmos w=20u l=1u          $ matches xlcasc_ref
-xlcasc_d vcload vcload vdda vdda sg13_hv_pmos w=0.5u l=20u            $ narrow diode, about 0.2 V across the load
+xlcasc_d vcload vcload vdda vdda sg13_hv_pmos w=1u l=5u              $ moderate inversion, 0.17 to 0.22 V across the load over corners
 xlcasc_i vcload vbn vss vss sg13_hv_nmos w=1.5u l=20u                 $ unit
 
 * gate node capacitance, sets GBW

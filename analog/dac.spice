@@ -1,85 +1,92 @@
 * feedback DAC, +-1.25 uA switched at the sources
-.subckt dac vdda vss iref sum q qb vbn vbp vcn vcp
+.subckt dac vdda vss sum q qb vbn vbp
 
 * The unit is 0.25 uA, nMOS 1.5u/20u and pMOS 2.25u/15u, both about 0.3 V over
 * threshold. Long units keep each 5:4 ratio near 0.5 % sigma. Every unit is its
-* own instance so that mismatch draws per unit. The pMOS unit is shorter than
-* the 3u/20u of the bias lines because its channel charge must match the nMOS
-* unit's: with 3u/20u a pulse pair left 13 to 23 fC in the summing node.
+* own instance so that mismatch draws per unit.
 
-* Both source devices share one source node, driven rail to rail by an inverter
-* from qb. At vss the nMOS source conducts and the pMOS one is cut off, at vdda
-* the reverse, so an off source node is always held at a rail and never floats
-* up on charge from the summing node.
-* A dummy pair in antiphase dumps its current to the rails. At every edge one
-* set of units loses its channel while the other set gains one, so the gate
-* charge drawn from vbn and vbp cancels instead of bending the DAC pulses.
+* Each source has its own source node, pulled to its rail by a strong switch
+* while it is on and to an off level 0.9 to 1 V away by a weaker one while it
+* is off. Both switches of a node are driven from qb and q, and the node of
+* the other polarity is the mirror image, so the + and - pulses lose the same
+* time at their edges and a pulse pair leaves under 0.4 fC in the summing
+* node. An off node is never left floating, so its charge does not depend on
+* how long the source was off.
+* The units drive the summing node directly. A cascode would put a node
+* between unit and summing node that floats up while the source is off and is
+* paid back from the summing node on the next pulse.
+* A dummy set in antiphase dumps its current to the rails. At every edge one
+* set of units loses its channel while the other gains one, so the gate charge
+* drawn from vbn and vbp cancels instead of bending the DAC pulses.
 
-* source drivers
-xdrv_mn src_main qb vss vss sg13_hv_nmos w=2u l=2u          $ long, so the source node swings in a few ns, 1.25 uA at a few mV
-xdrv_mp src_main qb vdda vdda sg13_hv_pmos w=4u l=2u        $ same drop as the nMOS side
-xdrv_dn src_dummy q vss vss sg13_hv_nmos w=2u l=2u          $ copy of the main driver
-xdrv_dp src_dummy q vdda vdda sg13_hv_pmos w=4u l=2u        $ copy of the main driver
+* nMOS off level, two unit diodes and a follower
+xoffn_i offn_g vbp vdda vdda sg13_hv_pmos w=2.25u l=15u        $ unit, 0.25 uA into the diodes
+xoffn_d1 offn_g offn_g offn_m vss sg13_hv_nmos w=1.5u l=20u    $ unit diode
+xoffn_d2 offn_m offn_m vss vss sg13_hv_nmos w=1.5u l=20u       $ unit diode
+xoffn_f vdda offn_g voffn vss sg13_hv_nmos w=4u l=1u           $ follower, sources the charge that the off switches draw
+xoffn_b voffn vbn vss vss sg13_hv_nmos w=1.5u l=20u            $ unit, keeps the follower on
+xoffn_c voffn vss cap_cmim w=18u l=18u                         $ 0.5 pF, holds voffn through the crowbar of a q edge
 
-* IREF diode, 4 units under a low-voltage cascode
-xref1 ref_mid vbn ref_src vss sg13_hv_nmos w=1.5u l=20u      $ unit
-xref2 ref_mid vbn ref_src vss sg13_hv_nmos w=1.5u l=20u      $ unit
-xref3 ref_mid vbn ref_src vss sg13_hv_nmos w=1.5u l=20u      $ unit
-xref4 ref_mid vbn ref_src vss sg13_hv_nmos w=1.5u l=20u      $ unit
-xrefc vbn vcn ref_mid vss sg13_hv_nmos w=6u l=2u             $ cascode, 1.5u/2u a unit
-xrefs ref_src vdda vss vss sg13_hv_nmos w=1.6u l=2u          $ replica of the driver nMOS, 4/5 of it
-xstrap iref vbn vss rsil w=1u l=1u                          $ pin strap to the diode, one square
+* pMOS off level, the same upside down
+xoffp_i offp_g vbn vss vss sg13_hv_nmos w=1.5u l=20u           $ unit
+xoffp_d1 offp_g offp_g offp_m vdda sg13_hv_pmos w=2.25u l=15u  $ unit diode
+xoffp_d2 offp_m offp_m vdda vdda sg13_hv_pmos w=2.25u l=15u    $ unit diode
+xoffp_f vss offp_g voffp vdda sg13_hv_pmos w=8u l=1u           $ follower, twice the nMOS width for the same drive
+xoffp_b voffp vbp vdda vdda sg13_hv_pmos w=2.25u l=15u         $ unit, keeps the follower on
+xoffp_c vdda voffp cap_cmim w=18u l=18u                        $ 0.5 pF
+
+* IREF diode, 4 units, on the IREF pin itself
+xref1 vbn vbn ref_src vss sg13_hv_nmos w=1.5u l=20u            $ unit
+xref2 vbn vbn ref_src vss sg13_hv_nmos w=1.5u l=20u            $ unit
+xref3 vbn vbn ref_src vss sg13_hv_nmos w=1.5u l=20u            $ unit
+xref4 vbn vbn ref_src vss sg13_hv_nmos w=1.5u l=20u            $ unit
+xrefs ref_src vdda vss vss sg13_hv_nmos w=6.4u l=1u            $ always-on replica of xns_on, 4/5 of it
 
 * nMOS copy of IREF, 4 units, feeds the pMOS diode
-xcpy1 cpy_mid vbn cpy_src vss sg13_hv_nmos w=1.5u l=20u      $ unit
-xcpy2 cpy_mid vbn cpy_src vss sg13_hv_nmos w=1.5u l=20u      $ unit
-xcpy3 cpy_mid vbn cpy_src vss sg13_hv_nmos w=1.5u l=20u      $ unit
-xcpy4 cpy_mid vbn cpy_src vss sg13_hv_nmos w=1.5u l=20u      $ unit
-xcpyc vbp vcn cpy_mid vss sg13_hv_nmos w=6u l=2u             $ cascode, 1.5u/2u a unit
-xcpys cpy_src vdda vss vss sg13_hv_nmos w=1.6u l=2u          $ replica of the driver nMOS, 4/5 of it
+xcpy1 vbp vbn cpy_src vss sg13_hv_nmos w=1.5u l=20u            $ unit
+xcpy2 vbp vbn cpy_src vss sg13_hv_nmos w=1.5u l=20u            $ unit
+xcpy3 vbp vbn cpy_src vss sg13_hv_nmos w=1.5u l=20u            $ unit
+xcpy4 vbp vbn cpy_src vss sg13_hv_nmos w=1.5u l=20u            $ unit
+xcpys cpy_src vdda vss vss sg13_hv_nmos w=6.4u l=1u            $ replica of xns_on, 4/5 of it
 
-* pMOS diode, 4 units under a low-voltage cascode
-xpdi1 pd_mid vbp pd_src vdda sg13_hv_pmos w=2.25u l=15u          $ unit
-xpdi2 pd_mid vbp pd_src vdda sg13_hv_pmos w=2.25u l=15u          $ unit
-xpdi3 pd_mid vbp pd_src vdda sg13_hv_pmos w=2.25u l=15u          $ unit
-xpdi4 pd_mid vbp pd_src vdda sg13_hv_pmos w=2.25u l=15u          $ unit
-xpdic vbp vcp pd_mid vdda sg13_hv_pmos w=12u l=2u             $ cascode, 3u/2u a unit
-xpdis pd_src vss vdda vdda sg13_hv_pmos w=3.2u l=2u          $ replica of the driver pMOS, 4/5 of it
+* pMOS diode, 4 units
+xpdi1 vbp vbp pd_src vdda sg13_hv_pmos w=2.25u l=15u           $ unit
+xpdi2 vbp vbp pd_src vdda sg13_hv_pmos w=2.25u l=15u           $ unit
+xpdi3 vbp vbp pd_src vdda sg13_hv_pmos w=2.25u l=15u           $ unit
+xpdi4 vbp vbp pd_src vdda sg13_hv_pmos w=2.25u l=15u           $ unit
+xpdis pd_src vss vdda vdda sg13_hv_pmos w=12.8u l=1u           $ replica of xps_on, 4/5 of it
 
-* nMOS source, 5 units, -Iref into sum while Q is 0
-xns1 ns_mid vbn src_main vss sg13_hv_nmos w=1.5u l=20u       $ unit
-xns2 ns_mid vbn src_main vss sg13_hv_nmos w=1.5u l=20u       $ unit
-xns3 ns_mid vbn src_main vss sg13_hv_nmos w=1.5u l=20u       $ unit
-xns4 ns_mid vbn src_main vss sg13_hv_nmos w=1.5u l=20u       $ unit
-xns5 ns_mid vbn src_main vss sg13_hv_nmos w=1.5u l=20u       $ unit
-xnsc sum vcn ns_mid vss sg13_hv_nmos w=7.5u l=2u             $ cascode, 1.5u/2u a unit
+* nMOS source, 5 units, -Iref out of sum while Q is 0
+xns_on ns qb vss vss sg13_hv_nmos w=8u l=1u                    $ strong, the pulse starts when ns has settled to vss
+xns_off ns q voffn vss sg13_hv_nmos w=2u l=1u                  $ only has to lift ns by 0.1 V to stop the units
+xns1 sum vbn ns vss sg13_hv_nmos w=1.5u l=20u                  $ unit
+xns2 sum vbn ns vss sg13_hv_nmos w=1.5u l=20u                  $ unit
+xns3 sum vbn ns vss sg13_hv_nmos w=1.5u l=20u                  $ unit
+xns4 sum vbn ns vss sg13_hv_nmos w=1.5u l=20u                  $ unit
+xns5 sum vbn ns vss sg13_hv_nmos w=1.5u l=20u                  $ unit
 
 * pMOS source, 5 units, +Iref into sum while Q is 1
-xps1 ps_mid vbp src_main vdda sg13_hv_pmos w=2.25u l=15u        $ unit
-xps2 ps_mid vbp src_main vdda sg13_hv_pmos w=2.25u l=15u        $ unit
-xps3 ps_mid vbp src_main vdda sg13_hv_pmos w=2.25u l=15u        $ unit
-xps4 ps_mid vbp src_main vdda sg13_hv_pmos w=2.25u l=15u        $ unit
-xps5 ps_mid vbp src_main vdda sg13_hv_pmos w=2.25u l=15u        $ unit
-xpsc sum vcp ps_mid vdda sg13_hv_pmos w=15u l=2u             $ cascode, 3u/2u a unit
+xps_on ps qb vdda vdda sg13_hv_pmos w=16u l=1u                 $ twice the nMOS switch, for the same settling
+xps_off ps q voffp vdda sg13_hv_pmos w=4u l=1u                 $ as xns_off
+xps1 sum vbp ps vdda sg13_hv_pmos w=2.25u l=15u                $ unit
+xps2 sum vbp ps vdda sg13_hv_pmos w=2.25u l=15u                $ unit
+xps3 sum vbp ps vdda sg13_hv_pmos w=2.25u l=15u                $ unit
+xps4 sum vbp ps vdda sg13_hv_pmos w=2.25u l=15u                $ unit
+xps5 sum vbp ps vdda sg13_hv_pmos w=2.25u l=15u                $ unit
 
-* antiphase dummies, same units and cascodes, drains on the rails
-xnd1 nd_mid vbn src_dummy vss sg13_hv_nmos w=1.5u l=20u      $ matches xns
-xnd2 nd_mid vbn src_dummy vss sg13_hv_nmos w=1.5u l=20u      $ matches xns
-xnd3 nd_mid vbn src_dummy vss sg13_hv_nmos w=1.5u l=20u      $ matches xns
-xnd4 nd_mid vbn src_dummy vss sg13_hv_nmos w=1.5u l=20u      $ matches xns
-xnd5 nd_mid vbn src_dummy vss sg13_hv_nmos w=1.5u l=20u      $ matches xns
-xndc vdda vcn nd_mid vss sg13_hv_nmos w=7.5u l=2u            $ matches xnsc
-xpdm1 pdm_mid vbp src_dummy vdda sg13_hv_pmos w=2.25u l=15u     $ matches xps
-xpdm2 pdm_mid vbp src_dummy vdda sg13_hv_pmos w=2.25u l=15u     $ matches xps
-xpdm3 pdm_mid vbp src_dummy vdda sg13_hv_pmos w=2.25u l=15u     $ matches xps
-xpdm4 pdm_mid vbp src_dummy vdda sg13_hv_pmos w=2.25u l=15u     $ matches xps
-xpdm5 pdm_mid vbp src_dummy vdda sg13_hv_pmos w=2.25u l=15u     $ matches xps
-xpdmc vss vcp pdm_mid vdda sg13_hv_pmos w=15u l=2u           $ matches xpsc
-
-* wire loads
-xwire_sum sum vss cparasitic c=15f
-xwire_main src_main vss cparasitic c=10f
-xwire_dummy src_dummy vss cparasitic c=10f
-xwire_vbn vbn vss cparasitic c=20f
-xwire_vbp vbp vss cparasitic c=20f
+* antiphase dummies, drains on the rails
+xnd_on nd q vss vss sg13_hv_nmos w=8u l=1u                     $ matches xns_on
+xnd_off nd qb voffn vss sg13_hv_nmos w=2u l=1u                 $ matches xns_off
+xnd1 vdda vbn nd vss sg13_hv_nmos w=1.5u l=20u                 $ matches xns
+xnd2 vdda vbn nd vss sg13_hv_nmos w=1.5u l=20u                 $ matches xns
+xnd3 vdda vbn nd vss sg13_hv_nmos w=1.5u l=20u                 $ matches xns
+xnd4 vdda vbn nd vss sg13_hv_nmos w=1.5u l=20u                 $ matches xns
+xnd5 vdda vbn nd vss sg13_hv_nmos w=1.5u l=20u                 $ matches xns
+xpd_on pd q vdda vdda sg13_hv_pmos w=16u l=1u                  $ matches xps_on
+xpd_off pd qb voffp vdda sg13_hv_pmos w=4u l=1u                $ matches xps_off
+xpd1 vss vbp pd vdda sg13_hv_pmos w=2.25u l=15u                $ matches xps
+xpd2 vss vbp pd vdda sg13_hv_pmos w=2.25u l=15u                $ matches xps
+xpd3 vss vbp pd vdda sg13_hv_pmos w=2.25u l=15u                $ matches xps
+xpd4 vss vbp pd vdda sg13_hv_pmos w=2.25u l=15u                $ matches xps
+xpd5 vss vbp pd vdda sg13_hv_pmos w=2.25u l=15u                $ matches xps
 .ends dac

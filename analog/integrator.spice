@@ -25,10 +25,4 @@ xtc_out vout vcp top_out vdda sg13_hv_pmos w=6u l=1u       $ matches xtc_ref
 * integrating and load capacitors
 xcint vout sum cap_cmim w=57.7u l=57.7u                     $ 5 pF, 0.45 V a clock for 2.25 uA
 xcload vout vss cap_cmim w=25.8u l=25.8u                    $ 1 pF, sets the unity-gain frequency
-
-* wire loads
-xwire_sum sum vss cparasitic c=30f
-xwire_vout vout vss cparasitic c=30f
-xwire_fold_ref fold_ref vss cparasitic c=5f
-xwire_fold_out fold_out vss cparasitic c=5f
 .ends integrator

@@ -11,10 +11,12 @@ rref vref_src vref 100
 .include benches/randles.inc
 
 * core clock, 1 MHz, first rising edge at 0.5 us
-vclk clk_src 0 pulse(0 {vddd} 0.499u 2n 2n 498n 1u)
+* Its 5 ns edges save a quarter of the CPU time against 2 ns; the clock
+* generator and comparator benches keep 2 ns edges.
+vclk clk_src 0 pulse(0 {vddd} 0.4975u 5n 5n 495n 1u)
 rclk clk_src clk 50
 
-xchannel vdda vddd 0 we vref iref clk q channel
+xchannel vdda vddd 0 we vref vbn clk q channel
 xwire_q q 0 cparasitic c=20f
 
 .include benches/decimator_frame.inc
@@ -25,10 +27,14 @@ bideal ideal 0 v = 0.5 * (1 + {iin} / 1.25e-6)
 .nodeset v(xchannel.xconveyor.gn)=2.1 v(xchannel.xconveyor.gp)=0.5 v(xchannel.xconveyor.shift)=1.25
 
 .param iin = 0
-.option method=gear reltol=1e-3 klu rshunt=1e12
+* The trapezoidal method carries the slave latch's flip, 11 to 25 ns after
+* a CLK edge, more often than gear. The decimator's bridges cut trtol to 1,
+* and runs with 2 or 3 stopped more often. run_deck.tcl runs a stopped deck
+* again with a smaller maximum step.
+.option method=trap reltol=1e-3 klu rshunt=1e12
 .control
 save v(dec_code) v(ideal) v(xchannel.xmodulator.vint)
-tran 25n 299.9u
+tran 25n 267.9u
 let code = v(dec_code)[length(v(dec_code)) - 1]
 if code < 0
   echo "chain: no frame was stored"

@@ -36,32 +36,60 @@ xcomparator vdda 0 inp inn phi1 phi1b phi2 phi2b q qb vbn vbp comparator
 xload_q q 0 cparasitic c=40f
 xload_qb qb 0 cparasitic c=40f
 
+* switch thresholds at 100 nA for W/L of 1, as the comparator's minimum switches see them
+ithn vdda vtn_probe 100n
+xthn vtn_probe vtn_probe 0 0 sg13_hv_nmos w=0.45u l=0.45u
+ithp vtp_probe 0 100n
+xthp vtp_probe vtp_probe vdda vdda sg13_hv_pmos w=0.45u l=0.45u
+
 .option method=gear reltol=1e-3 klu rshunt=1e12
-.save v(vdda) v(phi1) v(phi2) i(vdda_clk)
+.save v(vdda) v(phi1) v(phi1b) v(phi2) v(phi2b) v(vtn_probe) v(vtp_probe) i(vdda_clk)
 
 .control
 tran 25n 8u
-let half = 0.5 * mean(v(vdda))
-* cycles 5 to 7 start at 5, 6 and 7 us
-let gaps = 0 * vector(6)
+let vtn = v(vtn_probe)[0]
+let vtp = v(vtp_probe)[0]
+
+* A switch pair is open while its nMOS gate is below vtn and its pMOS gate
+* above vtp. Each gap runs from one pair opening to the other closing, for
+* the nMOS switches and the pMOS switches apart, at both CLK edges of
+* cycles 5 to 7.
+let gaps = 0 * vector(12)
 let k = 0
 let cycle = 5
 while cycle < 8
   let start = cycle * 1e-6 - 100e-9
-  meas tran phi2_fall when v(phi2)=$&half fall=1 td=$&start
-  meas tran phi1_rise when v(phi1)=$&half rise=1 td=$&start
   let mid = start + 500e-9
-  meas tran phi1_fall when v(phi1)=$&half fall=1 td=$&mid
-  meas tran phi2_rise when v(phi2)=$&half rise=1 td=$&mid
-  let gaps[k] = (phi1_rise - phi2_fall) * 1e9
-  let gaps[k+1] = (phi2_rise - phi1_fall) * 1e9
-  let k = k + 2
+  * a failed meas keeps the old value, so each starts from a time that no gap survives
+  let phi2_off = -1
+  let phi1_on = -1
+  let phi2b_off = -1
+  let phi1b_on = -1
+  let phi1_off = -1
+  let phi2_on = -1
+  let phi1b_off = -1
+  let phi2b_on = -1
+  meas tran phi2_off when v(phi2)=$&vtn fall=1 td=$&start
+  meas tran phi1_on when v(phi1)=$&vtn rise=1 td=$&start
+  meas tran phi2b_off when v(phi2b)=$&vtp rise=1 td=$&start
+  meas tran phi1b_on when v(phi1b)=$&vtp fall=1 td=$&start
+  meas tran phi1_off when v(phi1)=$&vtn fall=1 td=$&mid
+  meas tran phi2_on when v(phi2)=$&vtn rise=1 td=$&mid
+  meas tran phi1b_off when v(phi1b)=$&vtp rise=1 td=$&mid
+  meas tran phi2b_on when v(phi2b)=$&vtp fall=1 td=$&mid
+  let gaps[k] = (phi1_on - phi2_off) * 1e9
+  let gaps[k+1] = (phi1b_on - phi2b_off) * 1e9
+  let gaps[k+2] = (phi2_on - phi1_off) * 1e9
+  let gaps[k+3] = (phi2b_on - phi1b_off) * 1e9
+  let k = k + 4
   let cycle = cycle + 1
 end
 let gap_ns = vecmin(gaps)
 let gap_max_ns = vecmax(gaps)
 meas tran idda_avg avg i(vdda_clk) from=4u to=8u
 let idda_ua = -idda_avg * 1e6
+echo "vtn = $&vtn"
+echo "vtp = $&vtp"
 echo "gap_ns = $&gap_ns"
 echo "gap_max_ns = $&gap_max_ns"
 echo "idda_ua = $&idda_ua"

@@ -36,12 +36,12 @@ if we_error > 0.02
 end
 
 save v(we) v(sense) i(vinj) v(we_open) v(sense_open) i(vinj_open) v(xdut.gn) v(vref)
-ac dec 40 10 1g
+ac dec 40 0.01 1g
 alter vinj ac = 0
 alter iinj ac = 1
 alter vinj_open ac = 0
 alter iinj_open ac = 1
-ac dec 40 10 1g
+ac dec 40 0.01 1g
 
 * Middlebrook's combination of the voltage and current return ratios
 let tv = -ac1.v(we) / ac1.v(sense)
@@ -51,8 +51,10 @@ let loop_mag = abs(loop)
 let loop_phase = 180 / pi * cph(loop)
 meas ac crossover when loop_mag = 1 fall = 1
 meas ac phase_at_crossover find loop_phase when loop_mag = 1 fall = 1
-* phase lag from the low-frequency value, which cph may offset by whole turns
-let pm_deg = 180 - (loop_phase[0] - phase_at_crossover)
+* At 0.01 Hz the loop is flat, so its phase there is a whole number of turns,
+* which cph may add; only those turns are taken off.
+let turns = floor(loop_phase[0] / 360 + 0.5)
+let pm_deg = 180 + phase_at_crossover - 360 * turns
 let crossover_rad_s = 2 * pi * crossover
 
 let tv_open = -ac1.v(we_open) / ac1.v(sense_open)
@@ -62,7 +64,8 @@ let open_mag = abs(loop_open)
 let open_phase = 180 / pi * cph(loop_open)
 meas ac crossover_open when open_mag = 1 fall = 1
 meas ac phase_open find open_phase when open_mag = 1 fall = 1
-let open_pm_deg = 180 - (open_phase[0] - phase_open)
+let open_turns = floor(open_phase[0] / 360 + 0.5)
+let open_pm_deg = 180 + phase_open - 360 * open_turns
 
 * amplifier GBW from its gain to the gate node at 100 kHz
 let amp_gain = abs(ac1.v(xdut.gn) / ac1.v(sense))

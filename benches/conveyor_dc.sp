@@ -30,6 +30,12 @@ let we_mv = 1000 * (v(we) - v(vref))
 let we_shift_mv = vecmax(we_mv) - vecmin(we_mv)
 let we_offset_mv = we_mv[20]
 
+* load cascode headroom at -1 uA, where the gate node is highest
+let lcasc_vsd = v(xdut.load_mid_we) - v(xdut.gn)
+let load_vsd = v(vdda) - v(xdut.load_mid_we)
+let lcasc_vsd_mv = 1000 * lcasc_vsd[0]
+let load_vsd_mv = 1000 * load_vsd[0]
+
 * branch gains and copy linearity, summing node receives -Iin
 let copy = -isum
 let gain_p = (copy[40] - copy[20]) / 1e-6
@@ -43,6 +49,6 @@ let offset_na = 1e9 * abs(copy[20])
 let endpoint = copy[0] + (copy[40] - copy[0]) * vector(41) / 40
 let lsb = 2.5e-6 / 4096
 let copy_inl_lsb = vecmax(abs(copy - endpoint)) / lsb
-print we_offset_mv we_shift_mv gain_p gain_n gain_error_pct gain_difference_pct offset_na copy_inl_lsb idda_ua
+print lcasc_vsd_mv load_vsd_mv we_offset_mv we_shift_mv gain_p gain_n gain_error_pct gain_difference_pct offset_na copy_inl_lsb idda_ua
 .endc
 .end

@@ -9,7 +9,7 @@ rq qsrc q 2k
 rqb qbsrc qb 2k
 
 xbias vdda 0 vbn vbp vcn vcp vtn vtp bias
-xdac vdda 0 iref sum q qb vbn vbp vcn vcp dac
+xdac vdda 0 sum q qb vbn vbp dac
 
 * summing node held at 1.2 V, standing for the integrator's virtual ground
 vsum sum 0 1.2

@@ -1,10 +1,20 @@
 DAC net charge per pulse into a held summing node
+* Run by dac_pulse.tcl, which fills in the unit lists between braces from the
+* DAC's netlist, schematic or extracted.
 .include benches/iref.inc
 
 vdda vdda 0 {vdd}
 xbias vdda 0 vbn vbp vcn vcp vtn vtp bias
-xdac vdda 0 iref sum q qb vbn vbp vcn vcp dac
+xdac vdda 0 sum q qb vbn vbp dac
 vsum sum 0 1.2
+
+* Charge into the held node, integrated by the simulator itself. The edge
+* spikes of tens of uA then cancel exactly, where the trapezoid rule of meas
+* leaves up to 0.4 fC a period.
+fcharge 0 charge vsum 1
+ccharge charge 0 1p
+rcharge charge 0 1e15
+.ic v(charge)=0
 
 * Q and Qb with matched 2 ns edges through the comparator's output impedance
 vq qsrc 0 pulse(0 {vdd} 1u 2n 2n 998n 2u)
@@ -16,19 +26,22 @@ xwire_qb qb 0 cparasitic c=40f
 
 .option method=gear reltol=1e-4
 .control
-* Each polarity is read from the drain of its own cascode, the only path from
-* that source into the summing node.
-save i(vsum) v(vdda) @n.xdac.xpsc.nsg13_hv_pmos[ids] @n.xdac.xnsc.nsg13_hv_nmos[ids]
+* Each polarity is read from the channel currents of its own five units, the
+* only path from that source into the summing node. Their charge currents
+* cancel over whole periods.
+save i(vsum) v(vdda) v(charge) {saved}
 
 * 1010, eight whole periods after settling
 tran 10n 24u
 let supply = v(vdda)[0]
 set held_supply = $&supply
-let into_sum_p = @n.xdac.xpsc.nsg13_hv_pmos[ids]
-let from_sum_n = @n.xdac.xnsc.nsg13_hv_nmos[ids]
+let into_sum_p = {plus}
+let from_sum_n = {minus}
 meas tran q_p_1010 integ into_sum_p from = 6u to = 22u
 meas tran q_n_1010 integ from_sum_n from = 6u to = 22u
-meas tran q_1010 integ i(vsum) from = 6u to = 22u
+meas tran charge_start find v(charge) at = 6u
+meas tran charge_end find v(charge) at = 22u
+let q_1010 = 1e-12 * (charge_end - charge_start)
 set held_q_p = $&q_p_1010
 set held_q_n = $&q_n_1010
 set held_q_1010 = $&q_1010
@@ -37,7 +50,9 @@ set held_q_1010 = $&q_1010
 alter @vq[pulse] = [ 0 $held_supply 1u 2n 2n 1.998u 4u ]
 alter @vqb[pulse] = [ $held_supply 0 1u 2n 2n 1.998u 4u ]
 tran 10n 26u
-meas tran q_1100 integ i(vsum) from = 9u to = 25u
+meas tran charge_start find v(charge) at = 9u
+meas tran charge_end find v(charge) at = 25u
+let q_1100 = 1e-12 * (charge_end - charge_start)
 set held_q_1100 = $&q_1100
 
 * nine ones then a zero, settled +Iref from inside the ones
@@ -60,8 +75,8 @@ let i_minus = -i_minus
 let charge_p_fc = 1e15 * ($held_q_p / 8 - i_plus * t_pulse)
 let charge_n_fc = 1e15 * (i_minus * t_pulse - $held_q_n / 8)
 
-* Cross-check from the summing node alone: a period of 1010 holds T(I+ - I-)
-* plus one pair, a period of 1100 twice that plus one pair.
+* From the summing node alone: a period of 1010 holds T(I+ - I-) plus one
+* pair, a period of 1100 twice that plus one pair.
 let charge_pair_fc = 1e15 * (2 * $held_q_1010 / 8 - $held_q_1100 / 4)
 let i_plus_ua = 1e6 * i_plus
 let i_minus_ua = 1e6 * i_minus

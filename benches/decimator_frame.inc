@@ -1,6 +1,9 @@
 * Counting decimator for the chain testbench, storing one frame after the settling clocks
+* The channel starts from its operating point with the sensor current already
+* flowing, so the Randles cell needs no settling and 12 clocks let the loop
+* find its cycle.
 
-.param settle_clocks=44 frame_clocks=256
+.param settle_clocks=12 frame_clocks=256
 
 * clk timing as the chain drives it
 .param decimator_first_edge=0.5u decimator_period=1u

@@ -29,8 +29,10 @@ let loop_mag = abs(loop)
 let loop_phase = 180 / pi * cph(loop)
 meas ac crossover when loop_mag = 1 fall = 1
 meas ac phase_at_crossover find loop_phase when loop_mag = 1 fall = 1
-* phase lag from the lowest frequency, where the loop is still flat
-let pm_deg = 180 - (loop_phase[0] - phase_at_crossover)
+* The loop is flat at 1 mHz, so its phase there is a whole number of turns,
+* which cph may add; only those turns are taken off.
+let turns = floor(loop_phase[0] / 360 + 0.5)
+let pm_deg = 180 + phase_at_crossover - 360 * turns
 let crossover_rad_s = 2 * pi * crossover
 print pm_deg crossover_rad_s idda_ua
 .endc

@@ -1,5 +1,6 @@
-* IREF, 1 uA from a bench pMOS mirror on its own 3.3 V supply
+* IREF, 1 uA into the pin (the DAC's diode on vbn) from a bench source on its
+* own supply, with the 1 GOhm and 1 pF of a real source across it
 vsupref supref 0 3.3
-iref_set refset 0 1u
-xrefsrc_d refset refset supref supref sg13_hv_pmos w=12u l=20u
-xrefsrc_o iref refset supref supref sg13_hv_pmos w=12u l=20u
+iiref supref vbn 1u
+riref supref vbn 1G
+ciref supref vbn 1p

@@ -1,7 +1,7 @@
 * Randles cell with the sensor source, on node we
-* The electrolyte is held at VREF, standing for the counter and reference electrodes.
-vcell electrolyte 0 1.2
-rs electrolyte interface 1k
+* The electrolyte is the bench's VREF source, standing for the counter and
+* reference electrodes.
+rs vref_src interface 1k
 cdl interface we 10n
 rct interface we 10Meg
 iin interface we dc {iin}

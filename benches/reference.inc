@@ -5,5 +5,5 @@
 vq_park q_park 0 0
 vqb_park qb_park 0 {vdd}
 vdacsum dacsum 0 1.2
-xdac_ref vdda 0 iref dacsum q_park qb_park vbn vbp vcn vcp dac
+xdac_ref vdda 0 dacsum q_park qb_park vbn vbp dac
 xbias_ref vdda 0 vbn vbp vcn vcp vtn vtp bias

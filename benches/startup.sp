@@ -6,7 +6,7 @@ vdda vdda 0 pwl(0 0 10u {vdd})
 vddd vddd 0 pwl(0 0 10u {vddd})
 
 xbias vdda 0 vbn vbp vcn vcp vtn vtp bias
-xdac vdda 0 iref sum q qb vbn vbp vcn vcp dac
+xdac vdda 0 sum q qb vbn vbp dac
 * summing node follows the supply up to VREF, as the integrator holds it
 vsum sum 0 pwl(0 0 10u 1.2)
 
@@ -20,7 +20,7 @@ rqb qbsrc qb 2k
 xwire_q q 0 cparasitic c=40f
 xwire_qb qb 0 cparasitic c=40f
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 .control
 save i(vsum)
 tran 10n 200u

@@ -20,7 +20,7 @@ vclk clk_src 0 pulse(0 {vddd} 0.499u 2n 2n 498n 1u)
 rclk clk_src clk 50
 
 xconveyor vdda_conveyor 0 we we vref sum vbn vbp vcn vcp conveyor
-xmodulator vdda_modulator 0 sum vref iref phi1 phi1b phi2 phi2b q_analog qb_analog vbn vbp vcn vcp modulator
+xmodulator vdda_modulator 0 sum vref phi1 phi1b phi2 phi2b q_analog qb_analog vbn vbp vcn vcp modulator
 xclkgen vdda_clkgen vddd 0 clk phi1 phi1b phi2 phi2b clkgen
 xlevel_down vddd 0 qb_analog q level_down
 xwire_sum sum 0 cparasitic c=30f
@@ -34,14 +34,15 @@ xwire_q q 0 cparasitic c=20f
 * without these hints ngspice falls back to a transient start at ss_cold.
 .nodeset v(xconveyor.gn)=2.1 v(xconveyor.gp)=0.5 v(xconveyor.shift)=1.25
 
-.option method=gear reltol=1e-4 klu rshunt=1e12
+.option method=trap reltol=1e-3 klu rshunt=1e12
 .control
 save i(vdda) i(vdda_conveyor) i(vdda_modulator) i(vdda_clkgen)
-tran 10n 104.5u
-meas tran idda avg i(vdda) from = 40.5u to = 104.5u
-meas tran idda_conveyor avg i(vdda_conveyor) from = 40.5u to = 104.5u
-meas tran idda_modulator avg i(vdda_modulator) from = 40.5u to = 104.5u
-meas tran idda_clkgen avg i(vdda_clkgen) from = 40.5u to = 104.5u
+* The channel starts from its operating point, so 12 clocks settle it.
+tran 25n 76.5u
+meas tran idda avg i(vdda) from = 12.5u to = 76.5u
+meas tran idda_conveyor avg i(vdda_conveyor) from = 12.5u to = 76.5u
+meas tran idda_modulator avg i(vdda_modulator) from = 12.5u to = 76.5u
+meas tran idda_clkgen avg i(vdda_clkgen) from = 12.5u to = 76.5u
 let idda_ua = -1e6 * idda
 let idda_conveyor_ua = 1e6 * idda_conveyor
 let idda_modulator_ua = 1e6 * idda_modulator

@@ -25,12 +25,24 @@ set block_names {
     channel    "whole channel"
 }
 
+# Pulse charge
+# A first-order loop makes one pulse of each polarity for every run of ones,
+# and there are min(D, 1 - D) runs a clock, from 0.1 at +-1 uA to 0.5 at zero.
+# The net charge q of such a pair is an error current of that rate times q, so
+# the endpoint fit over +-1 uA leaves a tent of 0.4 x 1 MHz x q at zero input,
+# and an offset of 0.5 MHz x q. An LSB of 12 bits is 2 x 1.25 uA / 4096.
+set lsb_na [expr {2.0 * 1250.0 / 4096}]
+set tent_lsb_per_fc [expr {0.4e6 * 1e-15 / ($lsb_na * 1e-9)}]
+set offset_na_per_fc [expr {0.5e6 * 1e-15 / 1e-9}]
+set pair_inl_bound_fc [expr {1.0 / $tent_lsb_per_fc}]
+set pair_offset_bound_fc [expr {0.4 / $offset_na_per_fc}]
+
 # Allotments
 # Shares are in the unit of their figure and add up to its sum. A share of "-"
 # marks a condition inside another share, or a row that covers several shares.
 # Measured terms give their values.csv row, its unit, the bound and the factor
 # to the figure's unit.
-set terms {
+set terms [subst {
     error  conveyor   "branch gain"                  5     conveyor_gain             %   0.5   10
     error  integrator -                              3     model                     -   -     -
     error  dac        "imbalance"                    12.5  dac_imbalance             %   2     6.25
@@ -40,7 +52,7 @@ set terms {
     inl    conveyor   "copy linearity"               1     conveyor_copy_inl         LSB 1     1
     inl    conveyor   "branch gain difference"       -     conveyor_gain_difference  %   0.15  -
     inl    integrator -                              0.5   model                     -   -     -
-    inl    dac        "pulse charge"                 1     model                     -   -     -
+    inl    dac        "pulse pair charge, tent"      1     dac_charge_pair           fC  $pair_inl_bound_fc $tent_lsb_per_fc
     inl    dac        "net charge, positive pulses"  -     dac_charge_p              fC  0.9   -
     inl    dac        "net charge, negative pulses"  -     dac_charge_n              fC  0.9   -
     inl    count      "frame-boundary residue"       1.5   model                     -   -     -
@@ -48,7 +60,7 @@ set terms {
     offset conveyor   "Iq mismatch"                  0.2   conveyor_offset_current   nA  0.2   1
     offset integrator -                              0.15  model                     -   -     -
     offset dac        "imbalance"                    0.25  dac_imbalance             %   0.04  6.25
-    offset dac        "pulse charge at 0.5 MHz"      0.4   model                     -   -     -
+    offset dac        "pulse pair charge at 0.5 MHz" 0.4   dac_charge_pair           fC  $pair_offset_bound_fc $offset_na_per_fc
     offset dac        "net charge, positive pulses"  -     dac_charge_p              fC  0.8   -
     offset dac        "net charge, negative pulses"  -     dac_charge_n              fC  0.8   -
 
@@ -60,7 +72,7 @@ set terms {
     supply clock      -                              6     supply_clkgen             uA  6     1
     supply reserve    -                              16.5  -                         -   -     -
     supply channel    -                              -     supply_current            uA  65    1
-}
+}]
 
 # One count of a 256-clock density frame, over a density span of 2 x Iref
 set iref_na 1250.0

@@ -49,10 +49,10 @@ to +23 fC (ff_hot) in the summing node. In throwaway runs, pMOS units of the sam
 moved the pair through zero: 2.25u/17.5u gave -4.6 to +7.5 fC over the
 corners, 2.25u/15u gave -2.2 to -5.3 fC, 1.5u/10u -2.9 fC at tt. The pMOS
 unit holds about twice the nMOS unit's channel charge at 3u/20u, and the
-difference came back through the drains. The DAC now uses 2.25u/15u pMOS
+difference came back through the drains. The DAC then used 2.25u/15u pMOS
 units, and the conveyor's two devices on the DAC's vbp line follow it. A
--Iref pulse then carries 0.01 to 0.78 fC beyond its share, inside the 0.9 fC
-budget, and a +Iref pulse -2.2 to -6.1 fC, which is still over it and open.
+-Iref pulse carried 0.01 to 0.78 fC beyond its share and a +Iref pulse -2.2
+to -6.1 fC. The redesign that brought both inside 0.9 fC is the next entry.
 
 A larger vbn and vbp decoupling (20 pF) changed the pair by under 1 fC, and
 removing the antiphase dummies moved it from +13 to -42 fC, so the dummies do
@@ -197,3 +197,201 @@ Four traps were met while running the decimator through d_cosim:
   -1 until valid is set.
 - A reversed vector binding runs without an error. The test uses codes that
   differ when the binding is reversed.
+
+DAC pulse charge: cascode nodes and settling tails
+--------------------------------------------------
+With the cascoded units and one source node swung rail to rail, a pulse
+pair (+Iref then -Iref) left -2.2 to -5.3 fC in the summing node. In a
+first-order loop every run of ones carries one pair, and there are
+min(D, 1 - D) runs a clock, so after the endpoint fit over +-1 uA this is a
+tent of 0.4 x 1 MHz x q at zero input: 5.3 fC is 2.1 nA, or 3.5 LSB of the
+specification's 4. Two causes were found on the schematic at tt:
+
+- The node between a unit and its cascode floats while the source is off.
+  The cascode keeps drawing from the summing node and the off unit leaks the
+  charge away, and the next pulse pays it back. The amount grows with the
+  time the source was off.
+- With one node swinging 3.3 V, the nMOS units turn on only in the last few
+  tens of mV of its fall and the pMOS units only at the end of its rise, so
+  each pulse loses its own settling tail. The two tails differ by about 1 ns,
+  which at 1.25 uA is a pair charge of about 1.2 fC.
+
+Each attempt below was a schematic run of ``dac_pulse`` (``signoff sim`` at
+tt, ss_cold and ff_hot):
+
+=========================================================  ==========================
+change                                                     pair charge, each polarity
+=========================================================  ==========================
+cascodes removed, one shared node                          -2.9 fC at tt
+two source nodes, off levels from two unit diodes          0.04 and 0.07 fC at tt and
+                                                           ss_cold, -3.1 fC at ff_hot
+off levels held by source followers                        -0.06 to 0.20 fC, +-1.3 fC
+on switches twice as wide (4u/0.45u, 8u/0.45u)             +-0.36 fC, +-0.77 fC
+on switches 8u/0.45u and 16u/0.45u                         +-0.55 fC, +-0.3 fC
+on switches 8u/1u and 16u/1u                               -0.04 to -0.02 fC,
+                                                           -0.27 to +0.17 fC
+=========================================================  ==========================
+
+At ff_hot the diode-fed off level sagged from 0.43 V to 0.24 V through the
+crowbar of the two switches at a q edge, and the off units then leaked 10 nA
+each. A follower sources that charge at once. The widths of the on switches
+set the settling tail that each pulse loses; the 0.45 um switches stopped the
+whole-channel transient with "timestep too small" at 28 us, and the same
+strength at 1 um length ran through.
+
+The DAC now has no cascodes. Each source has its own source node, pulled to
+its rail by the on switch and to an off level about 1 V away by the off
+switch, and both switches of a node act at every edge, so no node is left
+floating. The nMOS and pMOS sides are mirror images driven by the same q and
+qb, so the two polarities lose the same time at their edges. The antiphase
+dummies stay for the gate charge on vbn and vbp. A fixed both-off interval
+in every clock was considered instead. It would have made the charge a
+linear term, but its gain error follows the non-overlap gap, 11 to 25 ns
+over the corners, which is 1 to 2.5 % of Iref and too much for the density
+rows.
+
+The pair charge was at first read with ``meas integ`` on the summing-node
+current, whose trapezoid rule over the tens-of-uA edge spikes left up to
+0.4 fC a period. The benches now integrate that current in the simulator
+itself, with a controlled source into a capacitor, and the pair then agrees
+within 0.1 fC with the sum of the two polarities.
+
+Without cascodes the units see the drain voltages of their own legs. The
+nMOS source sits at 1.2 V against 0.86 V on the IREF diode, and the pMOS
+source at vdda - 1.2 V against about 1 V on its diode, so the DAC runs 0.5
+to 0.9 % above 1.25 uA and the imbalance is 0.24 to 0.77 %, inside their 1 %
+and 2 % rows but over the 0.04 % that the offset budget gives the DAC.
+
+Bench IREF source
+-----------------
+The bench IREF was first changed from a pMOS mirror to a 1 uA source with
+100 MOhm and 1 pF across it, from its own 3.3 V supply. The 100 MOhm to
+3.3 V added 24 nA at the 0.86 V pin, so every DAC current read 2.4 % high.
+With 1 GOhm the shunt adds 0.24 %.
+
+Strap between IREF and vbn
+--------------------------
+The one-square rsil strap between the IREF pin and vbn, with the pin's 1 pF,
+made a time constant of a few picoseconds. The supply bench stopped with
+"timestep too small" naming node iref whenever a DAC edge reached it. The
+IREF pin is now the DAC's vbn port itself, and the channel ties its iref pin
+to the conveyor's vbn.
+
+Conveyor load cascode at ss_cold
+--------------------------------
+The 0.5u/20u diode that biases the conveyor's load cascode ran in strong
+inversion at 0.25 uA. ``conveyor_dc`` put 0.48 to 0.64 V across the load and
+left the cascode 32 mV of Vsd at ss_cold and -1 uA. A 1u/5u diode puts 0.16
+to 0.21 V across the load over the corners, and the cascode keeps 345 mV at
+ss_cold (project row ``conveyor_load_cascode``, at least 150 mV).
+
+Phase margins read from a sloped start
+--------------------------------------
+``conveyor_ac`` took the loop's phase lag from its value at 10 Hz, where the
+Rct and Cdl pole has already turned it by 3 to 4 degrees, and read 75.0
+degrees at ff_hot and -10 nA against a true 70.6. The sweep now starts at
+0.01 Hz, and only whole turns are taken off the low-frequency phase. The
+open-pin margin moved from 47.5 to 46.9 degrees. ``integrator_ac`` reads its
+margin the same way.
+
+Non-overlap gap at the switch thresholds
+----------------------------------------
+Measured where the comparator's switches turn on, the gap was 1.5 ns at
+ff_hot, against 17 ns at half supply. At the falling CLK edge clk_h falls at
+once and phi2 began its ramp, but phi1 waited for the weak pull-up of the
+level-up to raise clk_hb before it fell. ``clkgen`` now measures each switch
+pair at its own device's threshold (an nMOS and a pMOS biased at 100 nA for a
+W/L of one).
+
+A first fix held each phase down through an nMOS gated by the other phase,
+as in a cross-coupled NOR, and gave 13.9 to 35.1 ns. The whole channel then
+stopped with "timestep too small" at Q edges, when the slave latch opened on
+the later, slower ramp. The fix kept is smaller: each phase is pulled down
+from an inverter on the fast-falling level-up output, so the active phase
+leaves at once, and the next phase starts its ramp only after the other
+level-up output has risen. Those inverters have a weak nMOS, so their
+output falls late in the slow rise, and the ramps themselves stay fast. The
+gap is 10.9 to 24.7 ns (``clkgen`` at tt, ss_cold and ff_hot, schematic).
+Slower ramps with larger capacitors also reached 11.3 to 31.0 ns, but put
+the slave's opening later still.
+
+Transient collapse at the slave's opening
+-----------------------------------------
+With a real non-overlap gap the slave latch opens 11 to 25 ns after a CLK
+edge, when ngspice has grown its time step back to a few nanoseconds. The
+slave node s then creeps up through the opening switch and regenerates
+through sb, q_in and the keeper on q within one such step. Whole-channel
+runs stopped with "timestep too small" at exactly that moment, 31 to 46 ns
+after the falling CLK edge, in at least one of the runs made of each
+variant tried: the first clock generator of the previous entry, the
+fast-ramp one, lower DAC off levels, weaker DAC switches and the
+trapezoidal method alone. The reported node was s, sum or vbn.
+
+Two changes together let all 15 chain runs of the corners complete on the
+extracted core. The comparator's sb and q_in carry 32 fF each, as the other
+nodes that switch between clock edges already did, and the whole-channel
+decks integrate with the trapezoidal method. Either alone left failures.
+The trapezoidal method also runs about 1.5 times faster than gear here
+(78.7 s against about 110 s of CPU for 90 us at ss_cold and +0.5 uA, where
+a tenth of the time step or half the reltol with gear also completed).
+
+The chain starts from its operating point with the sensor current already
+flowing, so the Randles cell needs no settling time. It now counts after 12
+clocks instead of 44, which saves a tenth of its CPU time.
+
+Layout slips
+------------
+- The DAC script named a Tcl procedure ``units``. The device generators
+  call Magic's own ``units`` command, so every device came out empty and
+  the cell's extraction held no transistor.
+- ``writeall`` in the modulator's script wrote the leaves' device cells
+  back into their folders at the session's coarser grid, which rounded
+  their shapes by 5 nm and broke DRC and LVS of the comparator and the
+  integrator. The script now saves only the modulator.
+- In the first DAC drawing two columns shared each channel's trunks, and a
+  stub of one column ran over the landing of a stub from the other. LVS
+  found ns shorted to nd and ps to pd. Each channel now holds a group of
+  trunks for each neighbouring column, joined above the columns.
+- The same drawing ran qb beside vbp for 100 um. Its 5.5 fF kicked vbp at
+  every Q edge, and the +Iref pulse of the extracted DAC gained 9.5 fC
+  against -0.27 fC on the schematic. Switching nets now run only beside
+  supplies or static nets, and the extracted DAC gives -0.48 fC.
+- The kit's MOS generator puts its ring too close to a gate whose contact
+  is on one end only (pSD.i, pSD.j); every gate here has contacts at both
+  ends. Its via landings on 0.45 um strips are under the metal2 area rule
+  (M2.d) and need a pad, ring sides longer than 6 um need contacts (LU.d),
+  and a TopVia1 square needs TopMetal1 0.3 um wider than itself (TV1.d).
+
+Unit maps of the drawn core
+---------------------------
+The DAC's units stand in two columns, read here from the bottom. Each unit
+is its own device with its own ring, the same way round, and every column
+ends in a dummy (X) with all four terminals on its rail.
+
+nMOS column on vbn (1.5u/20u units): R is the IREF diode (4), C the copy
+that feeds the pMOS diode (4), N the source (5) and E its antiphase dummy
+(5).
+
+::
+
+    X  N R E C  N R E C  N E  C E R N  C E R N  X
+
+pMOS column on vbp (2.25u/15u units): P is the diode (4), S the source (5)
+and F its antiphase dummy (5).
+
+::
+
+    X  S P F  S P F  S F  F P S  F P S  X
+
+Every group is placed in pairs about the middle of its column, so the diode
+and copy groups centre exactly on it. A group of five has one unit left
+over, and the two leftovers of a column sit in its two middle places, so
+each source and its dummy centre half a unit pitch (2.1 um for nMOS, 2.8 um
+for pMOS) either side of the diodes. A gradient along a column moves a
+diode and its source alike.
+
+The integrator's input pair is one device of ten 5 um fingers in one n-well
+on tail, ordered d A A B B B B A A d (A on vref, B on sum, d dummies on
+tail). The comparator's input pair is two halves each, A B B A, with the
+loads and cross pair as mirror pairs above it. The bias network's 3 um pMOS
+fingers of xtp_d and xtn_in alternate in a common centroid over two rows.

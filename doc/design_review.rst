@@ -6,7 +6,10 @@ by readers who had only the requirements and the architecture. Each finding
 below is restated in the project's terms with its failing case, its severity,
 the fix and the test or run that covers it. A finding whose covering part is
 not built yet says so, and the part stands in ``signoff/pending``. A second
-reading of the same architecture added findings 9 and 10.
+reading of the same architecture added findings 9 and 10, and a reading of
+the schematic channel after its first whole sign-off run added findings 11
+to 18. The DAC's switching scheme changed after that reading, and its own
+review follows the first table.
 
 .. list-table::
    :header-rows: 1
@@ -35,12 +38,13 @@ reading of the same architecture added findings 9 and 10.
        moves at every edge, a net of several fC a pulse and an INL tent of
        several LSB that held-state benches never see.
      - high
-     - Off source nodes are driven to a rail by inverters; reference legs
-       carry replica switches; antiphase dummy units keep the gate charge on
-       vbn and vbp constant; vbn and vbp carry 2 pF each. The net charge is
-       measured, and is still far over its 0.9 fC share.
-     - ``dac_pulse`` bench with rows ``dac_charge_p`` and ``dac_charge_n``
-       (open); the model's INL row (not built yet)
+     - The DAC was redrawn without cascodes, each source with its own
+       source node driven to its rail or to a followed off level at every
+       edge (see finding 11 and the design notes). Antiphase dummy units
+       keep the gate charge on vbn and vbp constant.
+     - ``dac_pulse`` bench with rows ``dac_charge_p``, ``dac_charge_n`` and
+       ``dac_charge_pair``; ``dac_runs`` with ``dac_run_spread``; the
+       model's INL row (not built yet)
    * - 3
      - With all ones, 4095 counted bits plus the store clock's bit wrap to 0
        in 12 bits, so an over-range input reads as negative full scale.
@@ -63,7 +67,8 @@ reading of the same architecture added findings 9 and 10.
      - Settling is judged against each current's own final mean (1 %), and
        the bench prints nothing if a final current is more than 10 % from
        1.25 uA.
-     - ``bias_startup`` row; power-up orders as crossings (not run yet)
+     - ``bias_startup`` row; ``powerup_density`` row; the other power-up
+       orders in ``doc/crossings.rst``
    * - 6
      - The conveyor's margin had been sized at typical. At ff_hot with Iq
        25 % low the margin falls to about 49 degrees.
@@ -102,13 +107,148 @@ reading of the same architecture added findings 9 and 10.
        routing slip between comparator and DAC (q and qb swapped) or the
        wiring parasitics between the leaves would pass every row.
      - high
-     - The modulator is to be drawn with its routing and listed as an analog
-       cell of its own, with DRC, LVS and extraction, and the density row is
-       to run on its extracted netlist.
-     - not built yet: the drawn core stands in ``signoff/pending``
+     - The modulator is drawn with its routing and listed as an analog cell
+       of its own, with DRC, LVS and extraction, and every deck that
+       includes it runs on its extracted netlist.
+     - ``signoff/modulator.toml`` (DRC, LVS, extraction, ``core_density``);
+       the density rows of ``signoff/mahcurrentadc.toml``; the planted DAC
+       layout slip
+
+   * - 11
+     - The DAC's pulse pair left -2.2 to -5.3 fC in the summing node on the
+       schematic, 3.5 LSB of INL after the endpoint fit at the worst corner.
+       vbn and vbp were kicked by up to 33 mV at each edge and the summing
+       node dipped by 145 mV.
+     - high
+     - No cascodes, a source node of its own for each source, an on switch
+       to the rail and an off switch to a followed off level at every edge,
+       mirror-image polarities (design notes). Per polarity and pair within
+       0.5 fC on the extracted DAC.
+     - rows ``dac_charge_p``, ``dac_charge_n``, ``dac_charge_pair``,
+       ``dac_run_spread``; the budget script's tent share
+   * - 12
+     - The budget script printed the DAC's pulse charge as not yet measured.
+     - medium
+     - It turns the worst pair charge into the tent 0.4 x 1 MHz x q in LSB
+       and the offset 0.5 MHz x q in nA, with a known-answer test (5.3 fC
+       gives 3.47 LSB).
+     - ``tests/budget_test.tcl``; ``make budget-check``
+   * - 13
+     - Runs of the whole channel at other inputs stopped with "timestep too
+       small" at node refset, the gate of the bench's IREF mirror.
+     - medium
+     - The bench IREF is a 1 uA source with 1 GOhm and 1 pF across it, and
+       the IREF pin is the DAC's vbn port, with no strap. The chain was run
+       at more inputs outside CI.
+     - ``doc/crossings.rst``
+   * - 14
+     - The conveyor's load cascode had 32 mV of Vsd at ss_cold and -1 uA,
+       because its bias diode ran in strong inversion and left 0.5 V on the
+       load.
+     - medium
+     - A 1u/5u bias diode puts 0.16 to 0.21 V on the load.
+     - project row ``conveyor_load_cascode`` (at least 150 mV)
+   * - 15
+     - ``conveyor_ac`` read its margins 3 to 4.4 degrees high, from a start
+       at 10 Hz where the Rct and Cdl pole had already turned the phase.
+     - medium
+     - The sweep starts at 0.01 Hz and only whole turns are taken off;
+       ``integrator_ac`` likewise.
+     - ``conveyor_pm``, ``conveyor_open_pm`` and ``integrator_pm`` rows
+   * - 16
+     - Measured at the switch thresholds, the non-overlap gap was 1.9 ns at
+       ff_hot and 3.6 V, not the 16.8 ns read at half supply.
+     - high
+     - Each phase is pulled down from an inverted fast level-up edge and
+       starts its ramp only after the other level-up output has risen;
+       ``clkgen`` measures each switch pair at its own threshold.
+     - ``clkgen_gap`` and ``clkgen_gap_max`` rows
+   * - 17
+     - An input held beyond Iref drives the integrator to a rail, and the
+       channel's recovery when the input comes back was not known.
+     - medium
+     - ``overrange`` holds +-1.5 uA for 40 clocks, steps to +-0.5 uA and
+       prints the clocks until every 16-clock window is right again. The
+       Randles cell's 10 us time constant, not the modulator, sets the
+       number.
+     - ``make crossings``, results in ``doc/crossings.rst``
+   * - 18
+     - Power-up with vdda first, vddd first or IREF late was not run; the
+       latches and level-up may start in either state.
+     - medium
+     - ``powerup`` ramps the supplies from zero in each order and counts 64
+       clocks at +0.5 uA once the channel is up.
+     - row ``powerup_density`` (IREF 50 us late) at tt; the other orders in
+       ``doc/crossings.rst``
 
 Checked and found sound by the first review: the headroom at ss_cold, every
 feedback sign, the integrator swing, the latch and decimator timing, Randles
 settling within the 44 settling clocks, the +-0.5 uA budget, the DAC sigma
 with the planned areas, the conveyor offset sigma and the supply sum. These
 were hand calculations; the benches above give the simulated figures.
+
+Review of the changed DAC
+-------------------------
+
+The DAC's new switching scheme (finding 11) was reviewed by a reader who had
+no part in it and had only the specification, the architecture and a
+description of the change. The reader worked by hand from the PDK's model
+cards and ran no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - D1
+     - Without cascodes the plus path runs its units at higher drain
+       voltages than their references (the nMOS copy at vbp, the pMOS source
+       at vdda - 1.2 V). The imbalance of 0.24 to 0.77 % is a zero-input
+       offset of 1.5 to 5 nA, over the 1 nA stretch row and far over the
+       0.04 % that the offset budget gives the DAC.
+     - medium
+     - Not taken in this change: a reference leg whose drain follows the
+       summing node needs an amplifier, and the 2 % imbalance row holds.
+       The shortfall stands in ``signoff/pending`` (``dac_offset_share``).
+     - ``dac_dc`` at every corner; the offset stretch row through the model
+       (not built yet)
+   * - D2
+     - The units are 20 um (nMOS) and 15 um (pMOS) long, outside the
+       0.45 to 10 um range that the PDK gives for its sg13_hv model, so
+       their output conductance and temperature behaviour are extrapolated.
+     - medium
+     - Not taken: two series devices would put a floating diffusion inside
+       every switched unit, the node that the cascodes were removed to
+       avoid. The same lengths are used in the conveyor, bias, integrator
+       and comparator. It stands in ``signoff/pending`` (``model_range``).
+     - none yet
+   * - D3
+     - An estimate from the PDK's mismatch parameters puts the imbalance
+       sigma near 1 % at -40 C, while only 27 C is run.
+     - medium
+     - 30 samples at ss_cold were run outside CI.
+     - ``doc/crossings.rst``
+   * - D4
+     - The DAC now draws about 3.9 uA at 3.3 V against the 1.6 uA that the
+       plan gave it.
+     - low
+     - None needed: the budget's share for the DAC and bias together is
+       10.5 uA, and ``dac_dc`` measures 6.5 uA for both.
+     - ``supply_modulator`` row
+   * - D5
+     - The plan listed both iref and vbn as ports of the modulator, which
+       are now one net.
+     - low
+     - The iref port is gone from the DAC and the modulator; the channel
+       ties its iref pin to vbn.
+     - LVS of the modulator
+
+The reader found sound, by hand: the headroom at 2.7 V and -40 C and at
+3.6 V and 85 C, the off units (about 1 V below threshold), the charge that
+each edge moves and where it goes, the effect of q and qb skew and slow
+edges (under 0.25 fC a ns), the start-up order, which has no loop, and the
+run-length allowance of 0.42 nA.

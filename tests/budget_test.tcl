@@ -102,7 +102,9 @@ report "print mode" $problems
 # Known answer
 # Worst of each row by hand: largest magnitude over the three corners. The
 # conversions are 10 nA per % for branch gain and Iref error, and 6.25 nA per %
-# for DAC imbalance (half of Iref).
+# for DAC imbalance (half of Iref). A pulse pair of 5.3 fC leaves a tent of
+# 0.4 x 1 MHz x 5.3 fC = 2.12 nA, which is 3.47 LSB of 0.610 nA, and an offset
+# of 0.5 MHz x 5.3 fC = 2.65 nA.
 lassign [run check [file join $cases budget_known.csv]] code output errors
 set problems {}
 if {$code != 0} {
@@ -125,6 +127,8 @@ lappend problems {*}[expect_lines $output {
         "allotted 0.9 fC, worst 0.62 fC at ff_hot, within"
     "DAC and bias" "net charge, negative pulses"
         "allotted 0.9 fC, worst -0.85 fC at ss_cold, within"
+    "DAC and bias" "pulse pair charge, tent"
+        "allotted 1.53 fC (1 LSB), worst -5.3 fC (3.47 LSB) at ss_cold, over"
     conveyor "Iq mismatch"
         "allotted 0.2 nA, worst 0.17 nA at ff_hot, within"
     conveyor ""
@@ -145,19 +149,19 @@ lappend problems {*}[expect_lines $offset {
         "allotted 0.8 fC, worst 0.62 fC at ff_hot, within"
     "DAC and bias" "net charge, negative pulses"
         "allotted 0.8 fC, worst -0.85 fC at ss_cold, over"
+    "DAC and bias" "pulse pair charge at 0.5 MHz"
+        "allotted 0.8 fC (0.4 nA), worst -5.3 fC (2.65 nA) at ss_cold, over"
 }]
 foreach {block term} {
     "integrator and comparator" ""
-    "DAC and bias" "pulse charge"
     count "frame-boundary residue"
-    "DAC and bias" "pulse charge at 0.5 MHz"
 } {
     set line [line_of $output $block $term]
     if {![string match "*, not yet measured" $line]} {
         lappend problems "$block $term: got \"$line\", expected not yet measured"
     }
 }
-if {[string first "12 within, 4 over, 6 not yet measured" $output] < 0} {
+if {[string first "12 within, 6 over, 4 not yet measured" $output] < 0} {
     lappend problems "summary line is wrong"
 }
 report "known answer" $problems
@@ -179,6 +183,8 @@ foreach name {budget_order_a.csv budget_order_b.csv} {
             "allotted 0.9 fC, worst 0.5 fC at tt, within"
         "DAC and bias" "net charge, negative pulses"
             "allotted 0.9 fC, worst -0.7 fC at ff_hot, within"
+        "DAC and bias" "pulse pair charge, tent"
+            "allotted 1.53 fC (1 LSB), worst -0.7 fC (0.459 LSB) at ff_hot, within"
     }]
     lappend outputs [join [lrange [split $output \n] 1 end] \n]
 }

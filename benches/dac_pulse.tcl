@@ -1,0 +1,116 @@
+#!/usr/bin/env tclsh
+# dac_pulse: net charge per DAC pulse, each polarity from its own units
+#
+# The deck benches/dac_pulse.sp reads each polarity from the channel currents
+# of its five source units. An extracted netlist numbers its devices afresh,
+# so the units are found here by their nets, in the DAC subcircuit of
+# $SIGNOFF_NETLIST, and their names are written into the deck.
+
+set root [pwd]
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+    if {![info exists env($name)]} {
+        puts stderr "dac_pulse: $name is not set"
+        exit 1
+    }
+}
+
+proc fail {message} {
+    puts stderr "dac_pulse: $message"
+    exit 1
+}
+
+proc slurp {path} {
+    if {[catch {open $path r} channel]} {
+        fail "cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Units of one polarity: model, gate net, and the nets of their channel ends.
+# The extraction may list drain and source either way round. The model
+# reports a channel current that does not depend on that order, into the
+# summing node for the plus units and out of it for the minus units.
+set polarities {
+    plus  {sg13_hv_pmos vbp sum ps}
+    minus {sg13_hv_nmos vbn sum ns}
+}
+
+# device lines of the DAC subcircuit, continuation lines joined
+set lines {}
+set inside 0
+foreach line [split [slurp $env(SIGNOFF_NETLIST)] \n] {
+    set line [string trim $line]
+    if {[regexp -nocase {^\.subckt\s+dac\s} $line]} {
+        set inside 1
+        continue
+    }
+    if {!$inside} continue
+    if {[regexp -nocase {^\.ends} $line]} break
+    if {[string match +* $line] && [llength $lines] > 0} {
+        lset lines end "[lindex $lines end] [string range $line 1 end]"
+    } elseif {$line ne "" && ![string match {[*$]*} $line]} {
+        lappend lines $line
+    }
+}
+if {!$inside} {
+    fail "no dac subcircuit in $env(SIGNOFF_NETLIST)"
+}
+
+foreach {polarity spec} $polarities {
+    lassign $spec model gate drain source
+    set terms {}
+    set saved {}
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] < 6 || [lindex $fields 5] ne $model} continue
+        lassign $fields name d g s
+        if {$g ne $gate} continue
+        if {[lsort [list $d $s]] ne [lsort [list $drain $source]]} continue
+        set probe "@n.xdac.[string tolower $name].n$model\[ids\]"
+        lappend saved $probe
+        lappend terms $probe
+    }
+    if {[llength $terms] != 5} {
+        fail "found [llength $terms] $polarity units in the DAC, expected 5"
+    }
+    set probes($polarity) $saved
+    set sums($polarity) [join $terms " + "]
+}
+
+set deck [slurp [file join $root benches dac_pulse.sp]]
+set lines [split $deck \n]
+set body [join [lrange $lines 1 end] \n]
+set body [string map [list \
+    {{saved}} [join [concat $probes(plus) $probes(minus)]] \
+    {{plus}} $sums(plus) \
+    {{minus}} $sums(minus) \
+    {.include benches/} ".include $root/benches/"] $body]
+set run [file join $env(SIGNOFF_DIR) dac_pulse.sp]
+set channel [open $run w]
+puts $channel [lindex $lines 0]
+puts $channel ".include $env(SIGNOFF_HEADER)"
+puts $channel ".include $env(SIGNOFF_NETLIST)"
+puts $channel $body
+close $channel
+
+cd $env(SIGNOFF_DIR)
+if {[catch {exec ngspice -b $run 2>@1} output]} {
+    puts $output
+    fail "ngspice failed"
+}
+set log [open [file join $env(SIGNOFF_DIR) dac_pulse.log] w]
+puts $log $output
+close $log
+if {[regexp -nocase {error|aborted|too small} $output]} {
+    fail "ngspice reported a problem, see $env(SIGNOFF_DIR)/dac_pulse.log"
+}
+
+set figures {charge_p_fc charge_n_fc charge_pair_fc i_plus_ua i_minus_ua}
+foreach figure $figures {
+    if {![regexp -line "^$figure\\s*=\\s*(\\S+)\\s*$" $output -> value]} {
+        fail "no $figure in the ngspice output"
+    }
+    puts "$figure = $value"
+}

@@ -1,0 +1,136 @@
+#!/usr/bin/env tclsh
+# run_deck: runs a whole-channel deck on signoff's netlist, with retries
+#
+# usage: tclsh benches/run_deck.tcl DECK
+#
+# ngspice's Newton iteration on the PSP models sometimes fails where a latch
+# flips inside a long time step, and then every smaller step fails too
+# ("timestep too small"). A deck that stops that way is run again from the
+# start with a maximum step of 5 ns, and then of 2 ns. Every attempt is kept
+# in its own log; the figures are those of the attempt that completed.
+
+proc fail {message} {
+    puts stderr "run_deck: $message"
+    exit 1
+}
+
+proc slurp {path} {
+    if {[catch {open $path r} channel]} {
+        fail "cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+if {[llength $argv] != 1} {
+    fail "usage: run_deck.tcl DECK"
+}
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+    if {![info exists env($name)]} {
+        fail "$name is not set"
+    }
+}
+set root [pwd]
+set deckPath [lindex $argv 0]
+set dir $env(SIGNOFF_DIR)
+set netlist [slurp $env(SIGNOFF_NETLIST)]
+
+# Cells that the netlist defines replace the deck's own includes of them.
+set defined {}
+foreach {- name} [regexp -all -inline -nocase -line {^\s*\.subckt\s+(\S+)} $netlist] {
+    lappend defined [string tolower $name]
+}
+
+# Includes of the project's files are read in place, so that paths and
+# $ROOT/build files point into the run folder.
+proc expand {path} {
+    global root dir defined
+    set out {}
+    foreach line [split [slurp [file join $root $path]] \n] {
+        if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> file]} {
+            set cell [file rootname [file tail $file]]
+            if {[string match analog/* $file] && [string tolower $cell] in $defined} {
+                lappend out "* $file is taken from the netlist"
+                continue
+            }
+            if {[file exists [file join $root $file]]} {
+                lappend out "* $file"
+                lappend out {*}[expand $file]
+                continue
+            }
+        }
+        while {[regexp {\$ROOT/build/([A-Za-z0-9_.]+)} $line -> built]} {
+            if {![file exists [file join $root build $built]]} {
+                fail "build/$built is missing"
+            }
+            set link [file join $dir $built]
+            if {![file exists $link]} {
+                file link -symbolic $link [file join $root build $built]
+            }
+            set line [string map [list "\$ROOT/build/$built" "./$built"] $line]
+        }
+        lappend out $line
+    }
+    return $out
+}
+
+set lines [expand $deckPath]
+set title [lindex $lines 0]
+set body [lrange $lines 1 end]
+
+# sweep parameters that signoff hands over, such as iin
+set index 0
+foreach line $body {
+    if {[regexp -nocase {^\s*\.param\s+(\w+)\s*=\s*\S+\s*$} $line -> name]} {
+        set variable SIGNOFF_[string toupper $name]
+        if {[info exists env($variable)] && $env($variable) ne ""} {
+            lset body $index ".param $name = $env($variable)"
+        }
+    }
+    incr index
+}
+
+set tranIndex [lsearch -regexp $body {^\s*tran\s+\S+\s+\S+\s*$}]
+if {$tranIndex < 0} {
+    fail "$deckPath has no tran line of the form tran STEP STOP"
+}
+lassign [regexp -all -inline {\S+} [lindex $body $tranIndex]] - step stop
+
+set attempt 0
+foreach maximum [list "" 5n 2n] {
+    incr attempt
+    set tran [expr {$maximum eq "" ? "tran $step $stop" : "tran $step $stop 0 $maximum"}]
+    set deck [lreplace $body $tranIndex $tranIndex $tran]
+    set run [file join $dir "run$attempt.sp"]
+    set channel [open $run w]
+    puts $channel $title
+    puts $channel ".include $env(SIGNOFF_HEADER)"
+    puts $channel ".include $env(SIGNOFF_NETLIST)"
+    puts $channel [join $deck \n]
+    close $channel
+
+    cd $dir
+    set status [catch {exec ngspice -b $run 2>@1} output]
+    cd $root
+    set log [open [file join $dir "run$attempt.log"] w]
+    puts $log $output
+    close $log
+
+    if {[regexp -nocase {timestep too small} $output]} {
+        puts stderr "run_deck: attempt $attempt ($tran) stopped with timestep too small"
+        continue
+    }
+    if {$status || [regexp -line -nocase {aborted|^\s*error} $output]} {
+        puts $output
+        fail "ngspice failed in attempt $attempt, see $dir/run$attempt.log"
+    }
+    puts stderr "run_deck: attempt $attempt ($tran) completed"
+    foreach line [split $output \n] {
+        if {[regexp {^\s*[A-Za-z_]\w*\s*=\s*\S+\s*$} $line]} {
+            puts [string trim $line]
+        }
+    }
+    exit 0
+}
+fail "every attempt stopped with timestep too small, see $dir"

@@ -1,0 +1,337 @@
+# bias: mirror bank for the tail and cascode lines, MIM decoupling drawn over it
+load bias
+
+# drawing helpers, all in microns
+proc um {value} {return [format %.3fum $value]}
+
+proc rect {layer x0 y0 x1 y1} {
+    box [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
+        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# A 0.3 um via holds exactly one cut.
+proc via {level x y} {square via$level $x $y 0.3}
+
+proc stack {x y from to} {
+    for {set level $from} {$level < $to} {incr level} {
+        via $level $x $y
+        if {$level > $from} {square metal$level $x $y 0.44}
+    }
+}
+
+proc pin {instance terminal} {
+    select top cell
+    findlabel $instance/$terminal
+    return [lrange [box values] 0 1]
+}
+
+proc place {generator name x y args} {
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sg13g2::$generator $name {*}$args
+}
+
+# Sources, drains and gates are wired by hand. Both gate contacts are kept,
+# because with the bottom one removed the generator puts the tap too close.
+set mos {m 1 guard 1 topc 1 botc 1 conn_gates 0 viagate 0 viasrc 100 viadrn 100}
+
+# capacitor grid
+set unit 18.0
+set plate [expr {$unit + 1.2}]
+set capPitch [expr {$plate + 0.6}]
+set capLeft 6.0
+set gapAB 3.6
+foreach k {0 1 2 3} {set colX($k) [expr {$capLeft + $k * $capPitch}]}
+set rowY(C) 0.2
+set rowY(B) [expr {$rowY(C) + $capPitch}]
+set rowY(A) [expr {$rowY(B) + $plate + $gapAB}]
+foreach row {A B C} {set mid($row) [expr {$rowY($row) + $plate / 2.0}]}
+set streetY [expr {$rowY(B) + $plate + $gapAB / 2.0}]
+set islandY [expr {$rowY(A) + $plate + 1.1}]
+
+# Guarded devices as the generator draws them: ring center to device center,
+# and ring to ring across the fingers.
+proc ringOffset {w} {expr {$w / 2.0 + 0.59}}
+proc ringSpan {l nf} {expr {1.02 + $nf * ($l + 0.38)}}
+
+# cell frame
+set rail 2.0
+set height [expr {$rowY(A) + $plate + 2.3}]
+set left [expr {$capLeft + 0.6}]
+set right [expr {$left + [ringSpan 20 4]}]
+set width [expr {$right + 2.0}]
+
+# device rows from the bottom: name, generator, w, l, nf, aligned side
+set rows {
+    N3 {{xtp_in sg13_hv_nmos 1.5 20 4 left}}
+    N2 {{xtn_d sg13_hv_nmos 1.5 20 4 left}}
+    N1 {{xcp_in sg13_hv_nmos 1.5 20 1 left} {xcn_d sg13_hv_nmos 0.5 30 1 right}}
+    P3 {{xcn_in sg13_hv_pmos 3 20 1 left} {xcp_d sg13_hv_pmos 0.5 30 1 right}}
+    P2 {{xtp_xtn_b sg13_hv_pmos 3 20 4 left}}
+    P1 {{xtp_xtn_a sg13_hv_pmos 3 20 4 left}}
+}
+# xtp_in and xtn_d are four 1.5u fingers each (nf 4). xtp_d and xtn_in are
+# four 3u fingers each, shared out over P1 and P2 in a common centroid:
+#   P1  tp tn tn tp
+#   P2  tn tp tp tn
+# so that their fingers match xcn_in, the single 3u unit below them.
+foreach {row devices} $rows {
+    set half($row) 0
+    foreach device $devices {
+        set half($row) [expr {max($half($row), [ringOffset [lindex $device 2]])}]
+    }
+}
+
+# channel tracks from the bottom, each listed top first
+set channels {{vtp} {vtn vbn} {vcp vcn vtn} {vcp vcn vtn} {vtn vtp vcp} {vtp vtn} {vtp}}
+
+# Spare height goes into equal clearances on both sides of every channel.
+set ring 0.16
+set fixed [expr {2 * $rail}]
+foreach {row devices} $rows {set fixed [expr {$fixed + 2 * $half($row) + $ring}]}
+foreach tracks $channels {
+    set count [llength $tracks]
+    set fixed [expr {$fixed + $count * 0.3 + ($count - 1) * 0.4}]
+}
+set clearance [expr {($height - $fixed) / (2 * [llength $channels])}]
+
+set y $rail
+set index 0
+foreach {row devices} [concat $rows {top {}}] {
+    set tracks [lindex $channels $index]
+    set top [expr {$y + 2 * $clearance + [llength $tracks] * 0.7 - 0.4}]
+    set slot 0
+    foreach net $tracks {
+        set trackY($index,$net) [expr {$top - $clearance - 0.15 - $slot * 0.7}]
+        incr slot
+    }
+    if {$row eq "top"} break
+    set center($row) [expr {$top + $ring / 2 + $half($row)}]
+    set y [expr {$center($row) + $half($row) + $ring / 2}]
+    incr index
+}
+
+# devices
+foreach {row devices} $rows {
+    foreach device $devices {
+        lassign $device name generator w l nf side
+        set x [expr {$side eq "left" ? $left : $right - [ringSpan $l $nf]}]
+        set y [expr {$center($row) - [ringOffset $w]}]
+        place $generator $name $x $y w $w l $l nf $nf {*}$mos
+    }
+}
+
+# decoupling, 18u x 18u units: the 36u x 36u ones as four units each
+set caps {
+    A {xdec_vcp xdec_vtp xdec_vbp_0 xdec_vbp_1}
+    B {xdec_vcn xdec_vtn xdec_vbp_2 xdec_vbp_3}
+    C {xdec_vbn_0 xdec_vbn_1 xdec_vbn_2 xdec_vbn_3}
+}
+foreach {row names} $caps {
+    foreach name $names k {0 1 2 3} {
+        place cap_cmim $name $colX($k) $rowY($row) w $unit l $unit
+    }
+}
+
+# device wiring
+proc riser {instance terminal trackY} {
+    lassign [pin $instance $terminal] x y
+    via 1 $x [expr {$y - 0.07}]
+    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.22}] [expr {$x + 0.15}] [expr {$trackY + 0.15}]
+    via 1 $x $trackY
+    return $x
+}
+
+proc drop {x y trackY} {
+    rect metal2 [expr {$x - 0.15}] [expr {$trackY - 0.15}] [expr {$x + 0.15}] $y
+    via 1 $x $trackY
+    return $x
+}
+
+proc tie {x y ringY} {
+    via 1 $x [expr {$ringY - 0.07}]
+    rect metal2 [expr {$x - 0.15}] [expr {$ringY - 0.22}] [expr {$x + 0.15}] $y
+}
+
+proc reach {channel net x} {
+    global trackEnd
+    if {![info exists trackEnd($channel,$net)] || $x > $trackEnd($channel,$net)} {
+        set trackEnd($channel,$net) $x
+    }
+}
+
+# Four fingers: the top gate contacts are strapped on metal1, sources tie
+# to the bottom of the ring and drains drop into the channel below.
+proc fingers {instance below drains above gate} {
+    global trackY
+    lassign [pin $instance D0] x0 y
+    lassign [pin $instance D2] x2
+    set ringY [lindex [pin $instance B] 1]
+    set pitch [expr {($x2 - $x0) / 2.0}]
+    lassign [pin $instance G0] gateLeft gateY
+    lassign [pin $instance G3] gateRight
+    rect metal1 $gateLeft [expr {$gateY - 0.08}] $gateRight [expr {$gateY + 0.08}]
+    foreach k {1 3} {tie [expr {$x0 + $k * $pitch}] $y $ringY}
+    foreach k {0 2 4} net $drains {
+        reach $below $net [drop [expr {$x0 + $k * $pitch}] $y $trackY($below,$net)]
+    }
+    reach $above $gate [riser $instance G0 $trackY($above,$gate)]
+}
+
+proc single {instance below drain above gate} {
+    global trackY
+    lassign [pin $instance D] x y
+    lassign [pin $instance S] source
+    set ringY [lindex [pin $instance B] 1]
+    tie $source $y $ringY
+    reach $below $drain [drop $x $y $trackY($below,$drain)]
+    reach $above $gate [riser $instance G $trackY($above,$gate)]
+}
+
+fingers xtp_xtn_a 5 {vtp vtn vtp} 6 vtp
+fingers xtp_xtn_b 4 {vtn vtp vtn} 5 vtp
+single xcn_in 3 vcn 4 vtp
+single xcp_d 3 vcp 4 vcp
+single xcp_in 2 vcp 3 vtn
+single xcn_d 2 vcn 3 vcn
+fingers xtn_d 1 {vtn vtn vtn} 2 vtn
+fingers xtp_in 0 {vtp vtp vtp} 1 vbn
+
+# ring ties and the shared n-well
+proc bridge {leftInstance rightInstance} {
+    lassign [pin $leftInstance S] leftX y
+    lassign [pin $rightInstance D] rightX
+    rect metal1 [expr {$leftX + 0.51}] [expr {$y - 0.15}] [expr {$rightX - 0.51}] [expr {$y + 0.15}]
+}
+bridge xcn_in xcp_d
+bridge xcp_in xcn_d
+rect nwell [expr {$left - 0.77}] [expr {$center(P3) - $half(P3) - 0.77}] \
+    [expr {$right + 0.77}] [expr {$center(P1) + $half(P1) + 0.77}]
+
+# rails and the straps down the right-hand ring sides
+rect metal1 0 0 $width $rail
+rect metal1 0 [expr {$height - $rail}] $width $height
+set strapX [expr {$right + 0.07}]
+foreach {group railY} [list {P1 P2 P3} [expr {$height - 1.0}] {N1 N2 N3} 1.0] {
+    set ends [list $railY]
+    foreach row $group {
+        via 1 $strapX $center($row)
+        lappend ends $center($row)
+    }
+    via 1 $strapX $railY
+    rect metal2 [expr {$strapX - 0.15}] [expr {[tcl::mathfunc::min {*}$ends] - 0.15}] \
+        [expr {$strapX + 0.15}] [expr {[tcl::mathfunc::max {*}$ends] + 0.15}]
+}
+
+# channel tracks into the trunks on the left, vtp kept clear of the vtn island
+set trunkX [dict create vbn 1.6 vcn 2.4 vtn 3.2 vcp 4.0 vtp 5.4]
+foreach name [array names trackEnd] {
+    lassign [split $name ,] index net
+    set x [dict get $trunkX $net]
+    set y $trackY($name)
+    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$trackEnd($name) + 0.15}] [expr {$y + 0.15}]
+    via 1 $x $y
+    lappend reach($net) $y
+}
+
+# port pads on the left edge
+foreach {net row} {vtp P1 vtn P2 vcp P3 vcn N1 vbn N3} {
+    set x [dict get $trunkX $net]
+    set y $center($row)
+    set padY($net) $y
+    rect metal2 0 [expr {$y - 0.5}] 1.0 [expr {$y + 0.5}]
+    via 1 0.5 $y
+    rect metal1 0.35 [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    via 1 $x $y
+    lappend reach($net) $y
+}
+
+# capacitor taps on the trunks
+set capTapY(vbn) $mid(C)
+set capTapY(vcn) $mid(B)
+set capTapY(vtn) $streetY
+set capTapY(vtp) $streetY
+set capTapY(vcp) [expr {$rowY(A) + 1.0}]
+foreach net [dict keys $trunkX] {
+    lappend reach($net) $capTapY($net)
+    set x [dict get $trunkX $net]
+    rect metal2 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.2}] \
+        [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.2}]
+}
+
+# TopVia1 onto a metal5 island beside the plates. The cuts are centered with
+# only 0.17 um of border, so TopMetal1 is drawn 0.3 um wider for TV1.d.
+proc island {x y from} {
+    square via5 $x $y 1.6
+    square metal6 $x $y 2.2
+    stack $x $y $from 5
+}
+
+# vss bottom plates: row C and the vcn, vtn units above it
+rect metal5 $colX(0) $rowY(C) [expr {$colX(3) + $plate}] [expr {$rowY(C) + $plate}]
+rect metal5 $colX(0) $rowY(C) [expr {$colX(1) + $plate}] [expr {$rowY(B) + $plate}]
+foreach k {0 1 2 3} {stack [expr {$colX($k) + $plate / 2.0}] [expr {$rowY(C) + 0.3}] 1 5}
+
+# vdda top plates: row A and the lower vbp units, tapped down to the rail
+rect metal6 [expr {$colX(0) + 0.8}] [expr {$mid(A) - 1.1}] [expr {$colX(3) + $plate - 0.8}] [expr {$mid(A) + 1.1}]
+foreach k {2 3} {
+    set x [expr {$colX($k) + $plate / 2.0}]
+    rect metal6 [expr {$x - 1.1}] $mid(B) [expr {$x + 1.1}] $mid(A)
+}
+foreach k {0 1 2 3} {
+    set x [expr {$colX($k) + $plate / 2.0}]
+    island $x $islandY 1
+    rect metal6 [expr {$x - 1.1}] $mid(A) [expr {$x + 1.1}] $islandY
+}
+
+# vbp bottom plates out to the right-hand pad
+rect metal5 $colX(2) $rowY(B) [expr {$colX(3) + $plate}] [expr {$rowY(A) + $plate}]
+set vbpX [expr {$right + 1.5}]
+rect metal5 [expr {$colX(3) + $plate - 0.5}] [expr {$streetY - 0.2}] [expr {$vbpX + 0.22}] [expr {$streetY + 0.2}]
+rect metal2 [expr {$vbpX - 0.5}] [expr {$streetY - 0.5}] [expr {$vbpX + 0.5}] [expr {$streetY + 0.5}]
+stack $vbpX $streetY 2 5
+
+# vtp and vcp bottom plates to their trunks
+set x [dict get $trunkX vtp]
+rect metal5 [expr {$x - 0.22}] [expr {$streetY - 0.2}] [expr {$colX(1) + 1.0}] [expr {$streetY + 0.2}]
+rect metal5 [expr {$colX(1) + 0.6}] [expr {$streetY - 0.2}] [expr {$colX(1) + 1.0}] [expr {$rowY(A) + 0.1}]
+stack $x $streetY 2 5
+set x [dict get $trunkX vcp]
+rect metal5 [expr {$x - 0.22}] [expr {$capTapY(vcp) - 0.2}] [expr {$colX(0) + 0.1}] [expr {$capTapY(vcp) + 0.2}]
+stack $x $capTapY(vcp) 2 5
+
+# vbn, vcn and vtn top plates
+rect metal6 [expr {$colX(0) + 0.8}] [expr {$mid(C) - 1.1}] [expr {$colX(3) + $plate - 0.8}] [expr {$mid(C) + 1.1}]
+foreach net {vbn vcn} row {C B} {
+    set x [dict get $trunkX $net]
+    island $x $mid($row) 2
+    rect metal6 [expr {$x - 1.1}] [expr {$mid($row) - 1.1}] [expr {$colX(0) + 1.8}] [expr {$mid($row) + 1.1}]
+}
+# vtn leaves through the street between rows A and B, 1.64 um wide so that
+# it keeps the TopMetal1 space to the plates on both sides.
+set x [dict get $trunkX vtn]
+island $x $streetY 2
+rect metal6 [expr {$x - 1.1}] [expr {$streetY - 0.82}] [expr {$colX(1) + 3.22}] [expr {$streetY + 0.82}]
+rect metal6 [expr {$colX(1) + 0.8}] [expr {$rowY(B) + $plate - 1.5}] [expr {$colX(1) + 3.22}] $streetY
+
+# ports in subcircuit order
+proc terminal {net layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    label $net c $layer
+    port make
+}
+terminal vdda metal1 0 [expr {$height - $rail}] $width $height
+terminal vss metal1 0 0 $width $rail
+terminal vbn metal2 0 [expr {$padY(vbn) - 0.5}] 1.0 [expr {$padY(vbn) + 0.5}]
+terminal vbp metal2 [expr {$vbpX - 0.5}] [expr {$streetY - 0.5}] [expr {$vbpX + 0.5}] [expr {$streetY + 0.5}]
+foreach net {vcn vcp vtn vtp} {
+    terminal $net metal2 0 [expr {$padY($net) - 0.5}] 1.0 [expr {$padY($net) + 0.5}]
+}
+
+writeall force
+quit -noprompt

@@ -72,19 +72,42 @@ Rows still open, with their best figures and reasons, are in `signoff/pending`.
 | conveyor | analog/conveyor.spice | vdda vss we we_sense vref isum vbn vbp vcn vcp |
 | integrator | analog/integrator.spice | vdda vss sum vref vout vbn vbp vcn vcp |
 | comparator | analog/comparator.spice | vdda vss inp inn phi1 phi1b phi2 phi2b q qb vbn vbp |
-| dac | analog/dac.spice | vdda vss iref sum q qb vbn vbp vcn vcp |
+| dac | analog/dac.spice | vdda vss sum q qb vbn vbp |
 | bias | analog/bias.spice | vdda vss vbn vbp vcn vcp vtn vtp |
 | clkgen | analog/clkgen.spice | vdda vddd vss clk phi1 phi1b phi2 phi2b |
 | level_down | analog/level_down.spice | vddd vss in out |
-| modulator | analog/modulator.spice | vdda vss sum vref iref phi1 phi1b phi2 phi2b q qb vbn vbp vcn vcp |
+| modulator | analog/modulator.spice | vdda vss sum vref phi1 phi1b phi2 phi2b q qb vbn vbp vcn vcp |
 | channel | analog/channel.spice | vdda vddd vss we vref iref clk q |
 | decimator | rtl/decimator.sv | clk rst_n bit_in sto rst code[11:0] valid |
 
-Every analog device is an sg13_hv MOS, an rsil or a cap_cmim from the PDK, and
-wire loads are the PDK's `cparasitic`. The unit current source is 0.25 uA: an
-nMOS of 1.5u/20u on vbn or a pMOS of 3u/20u on vbp. The design is explained in
-doc/design_notes.rst, and the review of its architecture in
-doc/design_review.rst.
+The IREF pin is the DAC's diode on vbn, so the channel ties its iref pin to
+the modulator's and the conveyor's vbn. Every analog device is an sg13_hv MOS,
+an rsil or a cap_cmim from the PDK. The unit current source is 0.25 uA: an nMOS
+of 1.5u/20u on vbn or a pMOS of 2.25u/15u (DAC) or 3u/20u (bias lines) on vbp.
+The blocks that stay schematic (conveyor, clkgen, level_down and the channel's
+own wiring) carry estimated wire loads as the PDK's `cparasitic`.
+
+The design is explained in doc/design_notes.rst, and the reviews of its
+architecture and of the changed DAC in doc/design_review.rst. Runs made outside
+CI (crossings of the ranges, power-up orders, over-range recovery, more chain
+inputs) are recorded in doc/crossings.rst.
+
+## Layout
+
+The modulator core is drawn: the integrator, the comparator with its latches,
+the DAC and the bias, each by a short Magic script in layout/ that places the
+PDK's device generators and wires them by hand, and the modulator top, which
+places the four in a row and wires them over a channel below. `make layout`
+draws them into build/layout/. The DAC's unit arrays are common-centroid
+(unit maps in the design notes).
+
+![core layout](doc/core_layout.png)
+
+`signoff/modulator.toml` runs DRC, LVS and extraction on the five drawn cells
+and converts a bench current on the extracted core alone. Every deck of
+`signoff/mahcurrentadc.toml` that includes one of these cells runs on its
+extracted netlist, so the density rows and the DAC rows are extracted figures.
+`make doc/core_layout.png` redraws the picture above.
 
 ## Running it
 
@@ -93,21 +116,24 @@ the design machines and is not part of this repository. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is listed in `signoff/pending`.
 
-On a fresh machine with the PDK, ngspice, Icarus Verilog and signoff:
+On a fresh machine with the PDK, ngspice, Icarus Verilog, Magic and signoff:
 
 ```
 make convert IIN=0.5u   # one conversion of the whole channel at typical; prints the code
 make test               # what CI runs
+make crossings          # the runs outside CI that doc/crossings.rst records
 ```
 
-`make test` builds the decimator for d_cosim, runs the error-budget tests and
-the decimator's cosim test, runs `signoff run signoff/mahcurrentadc.toml`, and
-checks the run's results against the error budget. `.ci/run` installs what is
-missing, calls `make test` and prints `signoff/pending`.
+`make test` builds the decimator for d_cosim and the layouts, runs the
+error-budget tests and the decimator's cosim test, runs `signoff run` on
+`signoff/mahcurrentadc.toml` and `signoff/modulator.toml`, and checks the first
+run's results against the error budget. `.ci/run` installs what is missing,
+calls `make test` and prints `signoff/pending`.
 
 The limits in `signoff/mahcurrentadc.limits.toml` are the specification's and
 are never edited here. Project rows of our own (budget shares, the open-pin
-margin, the conveyor's copy linearity, the clock gap) are in
+margin, the conveyor's copy linearity and load cascode, the DAC's pulse
+charges, the clock gap, the power-up conversion) are in
 `signoff/mahcurrentadc.toml`.
 
 ## Error budget
@@ -116,4 +142,6 @@ margin, the conveyor's copy linearity, the clock gap) are in
 current, INL and supply current. `make budget-check` compares the worst figure
 of each share in `build/signoff/mahcurrentadc/spec/values.csv` with its
 allotment, and fails on a missing file, a missing figure or a value it cannot
-read. Shares that need the behavioural model are printed as not yet measured.
+read. The DAC's pulse pair charge q becomes an INL share of 0.4 x 1 MHz x q
+(a tent after the endpoint fit) and an offset share of 0.5 MHz x q. Shares
+that need the behavioural model are printed as not yet measured.

@@ -3,7 +3,7 @@
 * The IREF pin is the DAC's diode, so it is also the nMOS gate line vbn.
 xconveyor vdda vss we we vref sum iref vbp vcn vcp conveyor
 xmodulator vdda vss sum vref phi1 phi1b phi2 phi2b q_analog qb_analog iref vbp vcn vcp modulator
-xclkgen vdda vddd vss clk phi1 phi1b phi2 phi2b clkgen
+xclkgen vdda vddd vss clk phi1 phi1b phi2 phi2b iref vbp clkgen
 xlevel_down vddd vss qb_analog q level_down
 
 * routing between the blocks

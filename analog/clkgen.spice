@@ -1,5 +1,5 @@
 * clkgen: core clock to non-overlapping phases at vdda
-.subckt clkgen vdda vddd vss clk phi1 phi1b phi2 phi2b
+.subckt clkgen vdda vddd vss clk phi1 phi1b phi2 phi2b vbn vbp
 
 * level-up
 * At ss_cold (vddd 1.08 V) a pull-down gives 113 uA against 15 uA from its pMOS at half
@@ -21,23 +21,40 @@ xfast_clk_p clk_fast clk_h vdda vdda sg13_hv_pmos w=4u l=0.45u $ strong, so clk_
 xfast_clkb_n clkb_fast clk_hb vss vss sg13_hv_nmos w=0.45u l=2u $ as xfast_clk_n
 xfast_clkb_p clkb_fast clk_hb vdda vdda sg13_hv_pmos w=4u l=0.45u $ as xfast_clk_p
 
+* local bias lines for the ramps, so that the phase edges do not reach vbn and vbp
+* The ramp sources copy them at 11:1, 5.5 uA a ramp. A ramp source's drain swings 3 V at
+* each edge; its gate sits on a local line with its own capacitor, not on vbn or vbp,
+* which carry the DAC's units.
+xloc_pu nloc vbp vdda vdda sg13_hv_pmos w=6u l=20u $ two bias units, 0.5 uA into the local nMOS line
+xloc_nd nloc nloc vss vss sg13_hv_nmos w=1u l=2u $ local nMOS diode
+xloc_nc nloc vss cap_cmim w=12u l=12u $ 225 fF holds nloc through the ramps
+xloc_nu ploc vbn vss vss sg13_hv_nmos w=3u l=20u $ two bias units, 0.5 uA into the local pMOS line
+xloc_pd ploc ploc vdda vdda sg13_hv_pmos w=2u l=2u $ local pMOS diode
+xloc_pc ploc vdda cap_cmim w=12u l=12u $ 225 fF holds ploc through the ramps
+
 * phase drivers
-* Each phase leaves its active level hard and returns through a long device into its own
-* capacitor, so the non-overlap gap is a ramp that starts near a CLK edge. That keeps
-* the late edges out of ngspice's large time steps. Measured at the switch thresholds
-* the gap is 11 to 25 ns over the corners.
+* Each phase leaves its active level hard and returns from a 5.5 uA ramp source into
+* its own capacitor, so the time to a switch threshold is C Vt / I, which follows the
+* threshold (higher when cold) and not the supply or the mobility. A first cut with
+* plain slow devices instead of the ramp sources gave 7.9 ns at ff, -40 C and 3.6 V and
+* 33 ns at ss, 85 C and 2.7 V. Measured at the switch thresholds the gap is now 12.2 to
+* 26.0 ns over the corners and their crossings (clkgen bench, schematic).
 xphi1_n phi1 clk_fast vss vss sg13_hv_nmos w=2u l=0.45u $ fast fall
-xphi1_p phi1 clk_fast vdda vdda sg13_hv_pmos w=0.45u l=4u $ slow rise, sets the gap
+xphi1_p phi1 clk_fast phi1_s vdda sg13_hv_pmos w=2u l=0.45u $ switch of the ramp source
+xphi1_s phi1_s ploc vdda vdda sg13_hv_pmos w=22u l=2u $ ramp source, 11 times its diode: 5.5 uA
 xphi1_c phi1 vss cap_cmim w=9u l=9u $ 130 fF, outweighs the routing and the comparator gates
-xphi1b_n phi1b clk_h vss vss sg13_hv_nmos w=0.45u l=8u $ slow fall, matched to the rise of phi1
+xphi1b_n phi1b clk_h phi1b_s vss sg13_hv_nmos w=1u l=0.45u $ switch of the ramp source
+xphi1b_s phi1b_s nloc vss vss sg13_hv_nmos w=11u l=2u $ ramp source, 11 times its diode: 5.5 uA
 xphi1b_p phi1b clk_h vdda vdda sg13_hv_pmos w=4u l=0.45u $ fast rise
-xphi1b_c phi1b vss cap_cmim w=12u l=12u $ 225 fF, against the faster fall of its nMOS
+xphi1b_c phi1b vss cap_cmim w=9u l=9u $ 130 fF, as phi1, since its ramp source gives the same current
 xphi2_n phi2 clkb_fast vss vss sg13_hv_nmos w=2u l=0.45u $ fast fall
-xphi2_p phi2 clkb_fast vdda vdda sg13_hv_pmos w=0.45u l=4u $ slow rise, sets the gap
+xphi2_p phi2 clkb_fast phi2_s vdda sg13_hv_pmos w=2u l=0.45u $ switch of the ramp source
+xphi2_s phi2_s ploc vdda vdda sg13_hv_pmos w=22u l=2u $ ramp source
 xphi2_c phi2 vss cap_cmim w=9u l=9u $ 130 fF
-xphi2b_n phi2b clk_hb vss vss sg13_hv_nmos w=0.45u l=8u $ slow fall, matched to the rise of phi2
+xphi2b_n phi2b clk_hb phi2b_s vss sg13_hv_nmos w=1u l=0.45u $ switch of the ramp source
+xphi2b_s phi2b_s nloc vss vss sg13_hv_nmos w=11u l=2u $ ramp source
 xphi2b_p phi2b clk_hb vdda vdda sg13_hv_pmos w=4u l=0.45u $ fast rise
-xphi2b_c phi2b vss cap_cmim w=12u l=12u $ 225 fF
+xphi2b_c phi2b vss cap_cmim w=9u l=9u $ 130 fF
 
 * routing to the comparator
 xwire_phi1 phi1 vss cparasitic c=20f

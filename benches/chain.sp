@@ -10,11 +10,7 @@ rref vref_src vref 100
 
 .include benches/randles.inc
 
-* core clock, 1 MHz, first rising edge at 0.5 us
-* Its 5 ns edges save a quarter of the CPU time against 2 ns; the clock
-* generator and comparator benches keep 2 ns edges.
-vclk clk_src 0 pulse(0 {vddd} 0.4975u 5n 5n 495n 1u)
-rclk clk_src clk 50
+.include benches/clock.inc
 
 xchannel vdda vddd 0 we vref vbn clk q channel
 xwire_q q 0 cparasitic c=20f

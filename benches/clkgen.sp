@@ -21,7 +21,7 @@ xbp4 vbp vbp vdda vdda sg13_hv_pmos w=3u l=20u
 vclk clk_source 0 pulse(0 {vddd} 1u 2n 2n 498n 1u)
 rclk clk_source clk 50
 
-xdut vdda_clk vddd 0 clk phi1 phi1b phi2 phi2b clkgen
+xdut vdda_clk vddd 0 clk phi1 phi1b phi2 phi2b vbn vbp clkgen
 
 * routing in the channel
 xroute_phi1 phi1 0 cparasitic c=20f

@@ -20,7 +20,7 @@ xbp4 vbp vbp vdda vdda sg13_hv_pmos w=3u l=20u
 * clock and phases, with the channel's routing on each phase
 vclk clk_source 0 pulse(0 {vddd} 1u 2n 2n 498n 1u)
 rclk clk_source clk 50
-xclkgen vdda vddd 0 clk phi1 phi1b phi2 phi2b clkgen
+xclkgen vdda vddd 0 clk phi1 phi1b phi2 phi2b vbn vbp clkgen
 xroute_phi1 phi1 0 cparasitic c=20f
 xroute_phi1b phi1b 0 cparasitic c=20f
 xroute_phi2 phi2 0 cparasitic c=20f

@@ -14,11 +14,9 @@ isensor sum 0 0.5u
 rsensor sum 0 100Meg
 csensor sum 0 2p
 
-* core clock, 1 MHz, first rising edge at 0.5 us
-vclk clk_src 0 pulse(0 {vddd} 0.499u 2n 2n 498n 1u)
-rclk clk_src clk 50
+.include benches/clock.inc
 
-xclkgen vdda vddd 0 clk phi1 phi1b phi2 phi2b clkgen
+xclkgen vdda vddd 0 clk phi1 phi1b phi2 phi2b vbn vbp clkgen
 xcore vdda 0 sum vref phi1 phi1b phi2 phi2b q qb vbn vbp vcn vcp modulator
 xlevel_down vddd 0 qb out level_down
 

@@ -17,9 +17,7 @@ rref vref_src vref 100
 vsign sign_probe 0 {sign}
 istep interface we pwl(0 {1.5u * sign} {step_time} {1.5u * sign} {step_time + 10n} {0.5u * sign})
 
-* core clock, 1 MHz, first rising edge at 0.5 us
-vclk clk_src 0 pulse(0 {vddd} 0.499u 2n 2n 498n 1u)
-rclk clk_src clk 50
+.include benches/clock.inc
 
 xchannel vdda vddd 0 we vref vbn clk q channel
 xwire_q q 0 cparasitic c=20f

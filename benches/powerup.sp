@@ -27,9 +27,7 @@ rref vref_src vref 100
 .param iin = 0.5u
 .include benches/randles.inc
 
-* core clock, 1 MHz, first rising edge at 0.5 us
-vclk clk_src 0 pulse(0 {vddd} 0.499u 2n 2n 498n 1u)
-rclk clk_src clk 50
+.include benches/clock.inc
 
 xchannel vdda vddd 0 we vref vbn clk q channel
 xwire_q q 0 cparasitic c=20f

@@ -6,7 +6,8 @@
 # ngspice's Newton iteration on the PSP models sometimes fails where a latch
 # flips inside a long time step, and then every smaller step fails too
 # ("timestep too small"). A deck that stops that way is run again from the
-# start with a maximum step of 5 ns, and then of 2 ns. Every attempt is kept
+# start with a maximum step of 5 ns, and then of 2 ns, where its own tran
+# line allows larger ones. Every attempt is kept
 # in its own log; the figures are those of the attempt that completed.
 
 proc fail {message} {
@@ -91,16 +92,45 @@ foreach line $body {
     incr index
 }
 
-set tranIndex [lsearch -regexp $body {^\s*tran\s+\S+\s+\S+\s*$}]
+set tranIndex [lsearch -regexp $body {^\s*tran\s}]
 if {$tranIndex < 0} {
-    fail "$deckPath has no tran line of the form tran STEP STOP"
+    fail "$deckPath has no tran line"
 }
-lassign [regexp -all -inline {\S+} [lindex $body $tranIndex]] - step stop
+# tran STEP STOP [TSTART [TMAX]] [uic]
+set words [lrange [regexp -all -inline {\S+} [lindex $body $tranIndex]] 1 end]
+set uic [expr {[string tolower [lindex $words end]] eq "uic" ? " uic" : ""}]
+if {$uic ne ""} {
+    set words [lrange $words 0 end-1]
+}
+if {[llength $words] < 2 || [llength $words] > 4} {
+    fail "$deckPath: cannot read its tran line: [lindex $body $tranIndex]"
+}
+lassign $words step stop start given
+if {$start eq ""} {
+    set start 0
+}
 
+# SPICE times as seconds, for comparing the deck's own maximum step
+proc seconds {value} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    if {![regexp -nocase {^([0-9.eE+-]+?)([fpnum]?)s?$} $value -> number unit]} {
+        fail "cannot read the time $value"
+    }
+    set unit [string tolower $unit]
+    return [expr {$unit eq "" ? double($number) : $number * [dict get $scale $unit]}]
+}
+
+# the deck's own maximum step first, then each smaller retry step
+set maxima [list $given]
+foreach retry {5n 2n} {
+    if {$given eq "" || [seconds $retry] < [seconds $given]} {
+        lappend maxima $retry
+    }
+}
 set attempt 0
-foreach maximum [list "" 5n 2n] {
+foreach maximum $maxima {
     incr attempt
-    set tran [expr {$maximum eq "" ? "tran $step $stop" : "tran $step $stop 0 $maximum"}]
+    set tran "tran $step $stop $start $maximum$uic"
     set deck [lreplace $body $tranIndex $tranIndex $tran]
     set run [file join $dir "run$attempt.sp"]
     set channel [open $run w]

@@ -15,13 +15,11 @@ rref vref_src vref 100
 .include benches/randles.inc
 .param iin = 0
 
-* core clock, 1 MHz, first rising edge at 0.5 us
-vclk clk_src 0 pulse(0 {vddd} 0.499u 2n 2n 498n 1u)
-rclk clk_src clk 50
+.include benches/clock.inc
 
 xconveyor vdda_conveyor 0 we we vref sum vbn vbp vcn vcp conveyor
 xmodulator vdda_modulator 0 sum vref phi1 phi1b phi2 phi2b q_analog qb_analog vbn vbp vcn vcp modulator
-xclkgen vdda_clkgen vddd 0 clk phi1 phi1b phi2 phi2b clkgen
+xclkgen vdda_clkgen vddd 0 clk phi1 phi1b phi2 phi2b vbn vbp clkgen
 xlevel_down vddd 0 qb_analog q level_down
 xwire_sum sum 0 cparasitic c=30f
 xwire_phi1 phi1 0 cparasitic c=20f

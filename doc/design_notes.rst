@@ -315,6 +315,36 @@ gap is 10.9 to 24.7 ns (``clkgen`` at tt, ss_cold and ff_hot, schematic).
 Slower ramps with larger capacitors also reached 11.3 to 31.0 ns, but put
 the slave's opening later still.
 
+Clock gap at the crossings
+--------------------------
+``make crossings`` ran ``clkgen`` at fast devices, -40 C, 3.6 V and 1.32 V
+core, and read a gap of 7.9 ns against the 10 ns row; at slow devices,
+85 C and 2.7 V it read 33 ns. The phases rose through long, weak pMOS and
+fell through long nMOS at full gate drive, so their ramps followed the
+supply and the mobility, which is highest when cold. Each ramp now comes
+from a current source copied from the bias (5.5 uA, from a local line with
+its own capacitor, so that the edges do not reach vbn and vbp), and the
+time to a switch threshold is C Vt / I, which grows with the threshold
+when cold instead of shrinking. ``clkgen`` at the three corners and the
+five crossings (schematic):
+
+=====================================  ==================  ===================
+ramp                                   smallest gap        largest gap
+=====================================  ==================  ===================
+slow devices (previous entry)          7.9 ns, ff -40 C    33.0 ns, ss 85 C
+                                       3.6 V               2.7 V
+sources at 16 times their diodes       8.6 ns, ff_hot      17.3 ns, ss_cold
+sources at 10 times                    13.4 ns, ff_hot     28.9 ns, ss_cold
+sources at 12 times                    11.2 ns, ff_hot     23.6 ns, ss_cold
+sources at 11 times (kept)             12.2 ns, ff_hot     26.0 ns, ss_cold
+=====================================  ==================  ===================
+
+With 30 mismatch samples at ff_hot the kept ramps give 11.1 to 12.7 ns
+(sigma 0.45 ns). The crossing stays in CI as the project row
+``clkgen_gap_cold_high`` (ff_hot at -40 C). The clock generator takes no
+clock until IREF is there: without the bias both phases stay low and every
+switch of the comparator stays open.
+
 Transient collapse at the slave's opening
 -----------------------------------------
 With a real non-overlap gap the slave latch opens 11 to 25 ns after a CLK

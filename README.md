@@ -74,7 +74,7 @@ Rows still open, with their best figures and reasons, are in `signoff/pending`.
 | comparator | analog/comparator.spice | vdda vss inp inn phi1 phi1b phi2 phi2b q qb vbn vbp |
 | dac | analog/dac.spice | vdda vss sum q qb vbn vbp |
 | bias | analog/bias.spice | vdda vss vbn vbp vcn vcp vtn vtp |
-| clkgen | analog/clkgen.spice | vdda vddd vss clk phi1 phi1b phi2 phi2b |
+| clkgen | analog/clkgen.spice | vdda vddd vss clk phi1 phi1b phi2 phi2b vbn vbp |
 | level_down | analog/level_down.spice | vddd vss in out |
 | modulator | analog/modulator.spice | vdda vss sum vref phi1 phi1b phi2 phi2b q qb vbn vbp vcn vcp |
 | channel | analog/channel.spice | vdda vddd vss we vref iref clk q |

@@ -26,9 +26,10 @@ build/layout/%.mag:
 build/layout/modulator/modulator.mag: $(foreach cell,bias integrator comparator dac,build/layout/$(cell)/$(cell).mag)
 $(foreach cell,$(LAYOUT_CELLS),$(eval build/layout/$(cell)/$(cell).mag: layout/$(cell).tcl))
 
-# Runs outside CI, recorded in doc/crossings.rst: each block's short benches
+# Runs outside CI, recorded in the document of that title: each block's short benches
 # at the crossings of the specification's ranges, the power-up orders, the
-# over-range recovery and more inputs of the whole chain at typical.
+# over-range recovery, the DAC's mismatch when cold and more inputs of the whole
+# chain at typical.
 CROSSINGS := ff_hot_low ss_bcs ff_wcs ss_hot_low ff_cold_high
 CROSSING_BENCHES := conveyor_dc conveyor_ac integrator_ac dac_dc dac_pulse dac_runs startup comparator clkgen
 
@@ -38,6 +39,7 @@ crossings: build
 		signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner \
 			--out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
 	done
+	-signoff sim $(CONFIG) dac_dc --corner ss_cold --samples 30 --out build/crossings/dac_sigma_cold > build/crossings/dac_sigma_cold.log 2>&1
 	-signoff sim $(CONFIG) powerup --corner tt --at order=0,1,2 --out build/crossings/powerup > build/crossings/powerup.log 2>&1
 	-signoff sim $(CONFIG) overrange --corner tt --at sign=1,-1 --out build/crossings/overrange > build/crossings/overrange.log 2>&1
 	-signoff sim $(CONFIG) chain --corner tt --at iin=-0.75u,-0.25u,0.1u,0.25u,0.75u --out build/crossings/chain > build/crossings/chain.log 2>&1

@@ -8,7 +8,7 @@ the fix and the test or run that covers it. A finding whose covering part is
 not built yet says so, and the part stands in ``signoff/pending``. A second
 reading of the same architecture added findings 9 and 10, and a reading of
 the schematic channel after its first whole sign-off run added findings 11
-to 18. The DAC's switching scheme changed after that reading, and its own
+to 18, and the runs at the crossings of the ranges added finding 19. The DAC's switching scheme changed after that reading, and its own
 review follows the first table.
 
 .. list-table::
@@ -68,7 +68,7 @@ review follows the first table.
        the bench prints nothing if a final current is more than 10 % from
        1.25 uA.
      - ``bias_startup`` row; ``powerup_density`` row; the other power-up
-       orders in ``doc/crossings.rst``
+       orders in Runs outside CI, section Power-up
    * - 6
      - The conveyor's margin had been sized at typical. At ff_hot with Iq
        25 % low the margin falls to about 49 degrees.
@@ -140,7 +140,7 @@ review follows the first table.
      - The bench IREF is a 1 uA source with 1 GOhm and 1 pF across it, and
        the IREF pin is the DAC's vbn port, with no strap. The chain was run
        at more inputs outside CI.
-     - ``doc/crossings.rst``
+     - Runs outside CI, section More inputs of the chain
    * - 14
      - The conveyor's load cascode had 32 mV of Vsd at ss_cold and -1 uA,
        because its bias diode ran in strong inversion and left 0.5 V on the
@@ -168,10 +168,11 @@ review follows the first table.
        channel's recovery when the input comes back was not known.
      - medium
      - ``overrange`` holds +-1.5 uA for 40 clocks, steps to +-0.5 uA and
-       prints the clocks until every 16-clock window is right again. The
-       Randles cell's 10 us time constant, not the modulator, sets the
-       number.
-     - ``make crossings``, results in ``doc/crossings.rst``
+       prints the clocks until every 16-clock window is right again: 24
+       and 21 clocks at tt. The charge that Cint holds at the rail, removed
+       at the DAC's margin over the returning input and stretched by the
+       Randles cell's 10 us time constant, sets the number.
+     - ``make crossings``, recorded in Runs outside CI, section Over-range
    * - 18
      - Power-up with vdda first, vddd first or IREF late was not run; the
        latches and level-up may start in either state.
@@ -179,7 +180,17 @@ review follows the first table.
      - ``powerup`` ramps the supplies from zero in each order and counts 64
        clocks at +0.5 uA once the channel is up.
      - row ``powerup_density`` (IREF 50 us late) at tt; the other orders in
-       ``doc/crossings.rst``
+       Runs outside CI, section Power-up
+   * - 19
+     - At the crossing of fast devices, -40 C and 3.6 V, the non-overlap gap
+       was 7.9 ns, and 33 ns at slow devices, 85 C and 2.7 V: the phase
+       ramps followed the supply and the mobility.
+     - medium
+     - Each phase ramps from a 5.5 uA source copied from the bias through a
+       local line, so the time to a switch threshold is C Vt / I; 12.2 to
+       26.0 ns over the corners and crossings.
+     - project row ``clkgen_gap_cold_high`` (ff_hot at -40 C); ``clkgen``
+       in Runs outside CI, section Crossings
 
 Checked and found sound by the first review: the headroom at ss_cold, every
 feedback sign, the integrator swing, the latch and decimator timing, Randles
@@ -230,8 +241,9 @@ cards and ran no simulation.
      - An estimate from the PDK's mismatch parameters puts the imbalance
        sigma near 1 % at -40 C, while only 27 C is run.
      - medium
-     - 30 samples at ss_cold were run outside CI.
-     - ``doc/crossings.rst``
+     - 30 samples at ss_cold were run outside CI: sigma 0.57 % on the
+       extracted DAC.
+     - Runs outside CI, section Crossings
    * - D4
      - The DAC now draws about 3.9 uA at 3.3 V against the 1.6 uA that the
        plan gave it.

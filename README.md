@@ -87,10 +87,10 @@ of 1.5u/20u on vbn or a pMOS of 2.25u/15u (DAC) or 3u/20u (bias lines) on vbp.
 The blocks that stay schematic (conveyor, clkgen, level_down and the channel's
 own wiring) carry estimated wire loads as the PDK's `cparasitic`.
 
-The design is explained in doc/design_notes.rst, and the reviews of its
-architecture and of the changed DAC in doc/design_review.rst. Runs made outside
-CI (crossings of the ranges, power-up orders, over-range recovery, more chain
-inputs) are recorded in doc/crossings.rst.
+The design is explained in the Design notes, and the reviews of its
+architecture and of the changed DAC in the Design review. Runs made outside
+CI (crossings of the ranges, power-up orders, over-range recovery, more
+chain inputs) are recorded in Runs outside CI. All three are in doc/.
 
 ## Layout
 
@@ -121,7 +121,7 @@ On a fresh machine with the PDK, ngspice, Icarus Verilog, Magic and signoff:
 ```
 make convert IIN=0.5u   # one conversion of the whole channel at typical; prints the code
 make test               # what CI runs
-make crossings          # the runs outside CI that doc/crossings.rst records
+make crossings          # the runs that Runs outside CI records
 ```
 
 `make test` builds the decimator for d_cosim and the layouts, runs the

@@ -24,7 +24,7 @@ build/layout/%.mag:
 	test -f $@ || { tail -20 $(dir $@)magic.log; exit 1; }
 
 build/layout/modulator/modulator.mag: $(foreach cell,bias integrator comparator dac,build/layout/$(cell)/$(cell).mag)
-$(foreach cell,$(LAYOUT_CELLS),$(eval build/layout/$(cell)/$(cell).mag: layout/$(cell).tcl))
+$(foreach cell,$(LAYOUT_CELLS),$(eval build/layout/$(cell)/$(cell).mag: layout/$(cell).tcl layout/draw.tcl))
 
 # Runs outside CI, recorded in the document of that title: each block's short benches
 # at the crossings of the specification's ranges, the power-up orders, the

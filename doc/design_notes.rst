@@ -365,6 +365,20 @@ The trapezoidal method also runs about 1.5 times faster than gear here
 (78.7 s against about 110 s of CPU for 90 us at ss_cold and +0.5 uA, where
 a tenth of the time step or half the reltol with gear also completed).
 
+Those two changes did not make every run safe. Later runs still stopped
+now and then, at a latch flip inside a long time step, naming vbn or the
+slave's nodes: in the full run made on commit e7af89b, 2 of the 13 chain
+runs (ff_hot and ss_cold, both at -1 uA) and the power-up run, and in the
+runs outside CI 2 of the 3 power-up orders. Each stop came at a different
+time and input, so no single node or device could be mended. The
+whole-channel decks therefore run through ``benches/run_deck.tcl``, which
+runs a deck that stopped with "timestep too small" once more from the
+start with a maximum step of 5 ns, and then of 2 ns, keeping every
+attempt's log. Every stopped run above completed at 5 ns. A retry costs a
+second run, so the CI's CPU time depends on how many runs stop; the CLK
+edges of those decks were made 5 ns instead of 2 ns, which saves about a
+quarter of a chain run's CPU time.
+
 The chain starts from its operating point with the sensor current already
 flowing, so the Randles cell needs no settling time. It now counts after 12
 clocks instead of 44, which saves a tenth of its CPU time.

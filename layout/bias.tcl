@@ -1,38 +1,11 @@
 # bias: mirror bank for the tail and cascode lines, MIM decoupling drawn over it
 load bias
 
-# drawing helpers, all in microns
-proc um {value} {return [format %.3fum $value]}
-
-proc rect {layer x0 y0 x1 y1} {
-    box [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
-        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# A 0.3 um via holds exactly one cut.
-proc via {level x y} {square via$level $x $y 0.3}
-
-proc stack {x y from to} {
-    for {set level $from} {$level < $to} {incr level} {
-        via $level $x $y
-        if {$level > $from} {square metal$level $x $y 0.44}
-    }
-}
-
-proc pin {instance terminal} {
-    select top cell
-    findlabel $instance/$terminal
-    return [lrange [box values] 0 1]
-}
+# drawing helpers
+source [file join [file dirname [info script]] draw.tcl]
 
 proc place {generator name x y args} {
-    box [um $x] [um $y] [um $x] [um $y]
+    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
     magic::gencell sg13g2::$generator $name {*}$args
 }
 
@@ -264,13 +237,8 @@ foreach net [dict keys $trunkX] {
         [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.2}]
 }
 
-# TopVia1 onto a metal5 island beside the plates. The cuts are centered with
-# only 0.17 um of border, so TopMetal1 is drawn 0.3 um wider for TV1.d.
-proc island {x y from} {
-    square via5 $x $y 1.6
-    square metal6 $x $y 2.2
-    stack $x $y $from 5
-}
+# The plates reach their nets through TopVia1 islands (island, in the drawing
+# helpers) beside them.
 
 # vss bottom plates: row C and the vcn, vtn units above it
 rect metal5 $colX(0) $rowY(C) [expr {$colX(3) + $plate}] [expr {$rowY(C) + $plate}]
@@ -320,11 +288,6 @@ rect metal6 [expr {$x - 1.1}] [expr {$streetY - 0.82}] [expr {$colX(1) + 3.22}] 
 rect metal6 [expr {$colX(1) + 0.8}] [expr {$rowY(B) + $plate - 1.5}] [expr {$colX(1) + 3.22}] $streetY
 
 # ports in subcircuit order
-proc terminal {net layer x0 y0 x1 y1} {
-    rect $layer $x0 $y0 $x1 $y1
-    label $net c $layer
-    port make
-}
 terminal vdda metal1 0 [expr {$height - $rail}] $width $height
 terminal vss metal1 0 0 $width $rail
 terminal vbn metal2 0 [expr {$padY(vbn) - 0.5}] 1.0 [expr {$padY(vbn) + 0.5}]

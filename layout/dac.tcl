@@ -2,35 +2,8 @@
 load dac
 box 0 0 0 0
 
-# drawing helpers, all in microns
-proc grid {value} {expr {round($value * 200.0) / 200.0}}
-
-proc rect {layer x0 y0 x1 y1} {
-    box [grid [expr {min($x0, $x1)}]]um [grid [expr {min($y0, $y1)}]]um \
-        [grid [expr {max($x0, $x1)}]]um [grid [expr {max($y0, $y1)}]]um
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# A 0.3 um via holds exactly one cut.
-proc via {level x y} {square via$level $x $y 0.3}
-
-proc stack {x y from to} {
-    for {set level $from} {$level < $to} {incr level} {
-        via $level $x $y
-        if {$level > $from} {square metal$level $x $y 0.44}
-    }
-}
-
-proc pin {instance terminal} {
-    select top cell
-    findlabel $instance/$terminal
-    return [lrange [box values] 0 1]
-}
+# drawing helpers
+source [file join [file dirname [info script]] draw.tcl]
 
 # Sources, drains and gates are wired by hand. Both gate contacts are kept,
 # because with one of them removed the generator puts the ring too close.
@@ -221,13 +194,6 @@ proc reach {key y} {
     set reachHigh($key) [expr {max($reachHigh($key), $y)}]
 }
 
-proc climb {x y from to} {
-    for {set level $from} {$level < $to} {incr level} {
-        via $level $x $y
-        square metal[expr {$level + 1}] $x $y 0.38
-    }
-}
-
 proc stub {trunk x y from layer} {
     global trunkX
     if {![info exists trunkX($trunk)]} {
@@ -324,13 +290,8 @@ magic::gencell sg13g2::cap_cmim xoffn_c w 18 l 18
 box [grid $capX]um [grid $capHighY]um [grid $capX]um [grid $capHighY]um
 magic::gencell sg13g2::cap_cmim xoffp_c w 18 l 18
 
-# TopVia1 onto a metal5 island beside a plate. Its cuts sit with little
-# border, so TopMetal1 is drawn 0.3 um wider than the via.
-proc island {x y from} {
-    square via5 $x $y 1.6
-    square metal6 $x $y 2.2
-    stack $x $y $from 5
-}
+# Plates reach their nets through TopVia1 islands (island, in the drawing
+# helpers) beside them.
 
 # xoffn_c: bottom plate to the vss rail, top plate to the voffn bus
 set plateMid [expr {$capX + 9.6}]
@@ -361,11 +322,6 @@ foreach net $buses {
     rect metal4 [expr {$left - 0.2}] [expr {$y - 0.2}] [expr {$right + 0.2}] [expr {$y + 0.2}]
 }
 
-proc terminal {net layer x0 y0 x1 y1} {
-    rect $layer $x0 $y0 $x1 $y1
-    label $net c $layer
-    port make
-}
 terminal vdda metal1 0 [expr {$height - $rail}] $width $height
 terminal vss metal1 0 0 $width $rail
 terminal sum metal4 0 [expr {$busY(sum) - 0.2}] 1.0 [expr {$busY(sum) + 0.2}]

@@ -5,27 +5,8 @@ foreach cell {integrator comparator dac bias} {
 load modulator
 box 0 0 0 0
 
-# drawing helpers, all in microns
-proc grid {value} {expr {round($value * 200.0) / 200.0}}
-
-proc rect {layer x0 y0 x1 y1} {
-    box [grid [expr {min($x0, $x1)}]]um [grid [expr {min($y0, $y1)}]]um \
-        [grid [expr {max($x0, $x1)}]]um [grid [expr {max($y0, $y1)}]]um
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# one cut a via, and a 0.38 um landing for the minimum metal area
-proc climb {x y from to} {
-    for {set level $from} {$level < $to} {incr level} {
-        square via$level $x $y 0.3
-        square metal[expr {$level + 1}] $x $y 0.38
-    }
-}
+# drawing helpers
+source [file join [file dirname [info script]] draw.tcl]
 
 proc center {instance port} {
     select top cell
@@ -146,11 +127,6 @@ foreach key [array names verticalX] {
 }
 
 # channel tracks, out to the ports at the left edge
-proc terminal {net layer x0 y0 x1 y1} {
-    rect $layer $x0 $y0 $x1 $y1
-    label $net c $layer
-    port make
-}
 foreach net $tracks {
     set y $trackY($net)
     rect metal3 0 [expr {$y - 0.15}] [expr {[tcl::mathfunc::max {*}$trackReach($net)] + 0.15}] [expr {$y + 0.15}]

@@ -339,7 +339,8 @@ sources at 12 times                    11.2 ns, ff_hot     23.6 ns, ss_cold
 sources at 11 times (kept)             12.2 ns, ff_hot     26.0 ns, ss_cold
 =====================================  ==================  ===================
 
-With 30 mismatch samples at ff_hot the kept ramps give 11.1 to 12.7 ns
+With 30 mismatch samples at ff_hot (``signoff sim signoff/mahcurrentadc.toml
+clkgen --corner ff_hot --samples 30``) the kept ramps give 11.1 to 12.7 ns
 (sigma 0.45 ns). The crossing stays in CI as the project row
 ``clkgen_gap_cold_high`` (ff_hot at -40 C). The clock generator takes no
 clock until IREF is there: without the bias both phases stay low and every
@@ -367,7 +368,7 @@ a tenth of the time step or half the reltol with gear also completed).
 
 Those two changes did not make every run safe. Later runs still stopped
 now and then, at a latch flip inside a long time step, naming vbn or the
-slave's nodes: in the full run made on commit e7af89b, 2 of the 13 chain
+slave's nodes: in the full run made on commit e0a930b, 2 of the 13 chain
 runs (ff_hot and ss_cold, both at -1 uA) and the power-up run, and in the
 runs outside CI 2 of the 3 power-up orders. Each stop came at a different
 time and input, so no single node or device could be mended. The

@@ -30,38 +30,59 @@ codes 410 to 3686.
 
 ## Results
 
-Each figure is tagged with the netlist it comes from. Every figure here is a
-schematic one, because the model and the drawn core do not exist yet.
+Each figure is tagged with the netlist it comes from. "Extracted" means that
+the drawn modulator core (integrator, comparator, DAC and bias, with their
+wiring) ran as its capacitance-only extraction; the conveyor, the clock
+generator, the level-down and the channel's own wiring stay schematics with
+estimated wire loads. Corners are tt, ss_cold (ss, -40 C, 2.7 V, 1.08 V
+core) and ff_hot (ff, 85 C, 3.6 V, 1.32 V core).
 
 | row | limit | figure (worst over corners) | where | source |
 |---|---|---|---|---|
-| conveyor input offset, sigma of 30 samples | at most 3 mV | 1.90 mV | tt | schematic |
-| WE shift over -1 to +1 uA | at most 2 mV | 0.030 mV | ss_cold | schematic |
-| conveyor phase margin, Randles cell, +-10 nA and +-1 uA | at least 50 deg | 74.8 deg | ff_hot, +10 nA | schematic |
-| conveyor phase margin, WE pin open (own row) | at least 30 deg | 47.5 deg | ff_hot | schematic |
-| conveyor amplifier GBW (own row) | 2e7 to 5e7 rad/s | 2.82e7 to 2.98e7 rad/s | all corners | schematic |
-| conveyor copy INL, 41 steps, endpoint fit (own row) | at most 1 LSB | 0.125 LSB | ff_hot | schematic |
-| ones density error at +-0.5 uA, 256 clocks | at most 0.02 | 0.0047 | every corner, +0.5 uA | schematic (core not drawn) |
-| ones density error at 0 and +-1 uA, typical | at most 0.02 | 0.0023 | tt, -1 uA | schematic |
-| ones density error at +-1 uA, every corner | at most 0.02 | 0.0023 | every corner, -1 uA | schematic |
-| DAC imbalance | at most 2 % | 0.089 % | ss_cold | schematic (core not drawn) |
-| DAC imbalance, sigma of 30 samples | at most 1 % | 0.70 % | tt | schematic (core not drawn) |
-| DAC net charge of a +Iref pulse (own row) | +-0.9 fC | -6.1 fC, open | ss_cold | schematic |
-| DAC net charge of a -Iref pulse (own row) | +-0.9 fC | 0.78 fC | ss_cold | schematic |
-| integrator phase margin with the comparator load | at least 60 deg | 82.8 deg | ff_hot | schematic |
-| bias start-up from the supply ramp | at most 100 us | 10.9 us | every corner | schematic |
-| vdda current at zero input, 3.3 V, 27 C | at most 65 uA | 23.6 uA | tt | schematic |
+| conveyor input offset, sigma of 30 samples | at most 3 mV | 1.61 mV | tt | schematic |
+| WE shift over -1 to +1 uA | at most 2 mV | 0.020 mV | ss_cold | schematic |
+| conveyor phase margin, Randles cell, +-10 nA and +-1 uA | at least 50 deg | 69.5 deg | ff_hot, +10 nA | schematic |
+| conveyor phase margin, WE pin open (own row) | at least 30 deg | 46.2 deg | ff_hot | schematic |
+| conveyor amplifier GBW (own row) | 2e7 to 5e7 rad/s | 2.75e7 to 2.95e7 rad/s | all corners | schematic |
+| conveyor copy INL, 41 steps, endpoint fit (own row) | at most 1 LSB | 0.13 LSB | ff_hot | schematic |
+| conveyor load cascode Vsd at -1 uA (own row) | at least 150 mV | 345 mV | ss_cold | schematic |
+| ones density error at +-0.5 uA, 256 clocks | at most 0.02 | 0.0047 | tt, +0.5 uA | extracted core |
+| ones density error at 0 and +-1 uA, typical | at most 0.02 | 0.0039 | tt, 0 | extracted core |
+| ones density error at +-1 uA, every corner | at most 0.02 | 0.0055 | ss_cold, +1 uA | extracted core |
+| ones density error after power-up, IREF 50 us late, 64 clocks (own row) | at most 0.035 | 0.0125 | tt | extracted core |
+| ones density error of the core alone, 64 clocks (own row) | at most 0.035 | 0.0031 | tt | extracted core |
+| DAC imbalance | at most 2 % | 0.77 % | ff_hot | extracted DAC |
+| DAC imbalance, sigma of 30 samples | at most 1 % | 0.53 % | tt | extracted DAC |
+| DAC current against 1.25 uA (own row) | at most 1 % | 0.88 % | ff_hot | extracted DAC |
+| DAC net charge of a +Iref pulse (own row) | +-0.9 fC | -0.48 fC | ss_cold | extracted DAC |
+| DAC net charge of a -Iref pulse (own row) | +-0.9 fC | 0.076 fC | ff_hot | extracted DAC |
+| DAC pulse pair charge (own row) | +-0.9 fC | -0.19 fC | ss_cold | extracted DAC |
+| DAC current spread over runs of 1 to 16 clocks (own row) | at most 0.42 nA | 0.19 nA | ss_cold | extracted DAC |
+| integrator phase margin with the comparator load | at least 60 deg | 84.3 deg | ff_hot | extracted |
+| bias start-up from the supply ramp | at most 100 us | 10.9 us | every corner | extracted |
+| non-overlap gap at the switch thresholds (own rows) | 10 to 40 ns | 12.2 to 26.0 ns | ff_hot, ss_cold | schematic |
+| same, ff at -40 C and 3.6 V (own row) | at least 10 ns | 12.9 ns | ff_hot at -40 C | schematic |
+| comparator wrong decisions at +-2 and +-5 mV (own row) | 0 | 0 | every corner | extracted comparator |
+| vdda current at zero input, 3.3 V, 27 C | at most 65 uA | 26.3 uA | tt | extracted core |
+| drawn core area (own row) | at most 100000 um2 | 61616 um2 | | layout |
+| DRC, LVS and extraction of the five drawn cells | clean, match | clean, match | | layout |
 | INL, 41 steps | at most 4 LSB | not measured, the model is not built | | model |
 | model against transistors at +0.5 uA | at most 0.01 | not measured | | model |
 | zero-input offset current at 85 C (stretch) | at most 1 nA | not measured | | model |
 | decimator bench, reset test, flow and slack | | not built | | |
 
-The figures come from the `signoff run signoff/mahcurrentadc.toml` made on
-commit a91e1fd (verdict SIGNOFF OPEN). The whole channel converted at every
-corner: at -1, -0.5, 0, +0.5 and +1 uA it stored codes 25, 77, 128, 178 and
-230 over 256 clocks, against 25.6, 76.8, 128, 179.2 and 230.4 for an ideal
-modulator. One chain run at tt takes about 5 minutes of CPU (307 to 323 s at
-+0.5 uA, run alone), which is over the 4-minute target and stands open.
+The figures come from `make test` (the CI's command) made on commit e0a930b:
+`signoff run signoff/mahcurrentadc.toml` gave SIGNOFF OPEN, with every
+failing item in `signoff/pending`, and `signoff run signoff/modulator.toml`
+gave SIGNOFF PASS, the planted DAC layout slip caught by LVS. The whole
+channel converted at every corner: at -1, -0.5, 0, +0.5 and +1 uA it stored
+codes 25, 77, 127, 178 and 230 at tt over 256 clocks, against 25.6, 76.8,
+128, 179.2 and 230.4 for an ideal modulator, and 25, 76, 178 and 229 (at
+-1, -0.5, +0.5 and +1 uA) at both ss_cold and ff_hot. That `make test` took
+68 minutes of CPU and 12.5 minutes on 8 cores. A chain run takes about 4.5
+minutes of CPU, over the plan's 4-minute target, and 2 of the 13 chain runs
+stopped with "timestep too small" once and completed on their retry; both
+stand open in `signoff/pending`.
 
 Rows still open, with their best figures and reasons, are in `signoff/pending`.
 

@@ -117,7 +117,8 @@ chain inputs) are recorded in Runs outside CI. All three are in doc/.
 
 The modulator core is drawn: the integrator, the comparator with its latches,
 the DAC and the bias, each by a short Magic script in layout/ that places the
-PDK's device generators and wires them by hand, and the modulator top, which
+PDK's device generators and wires them by hand (three of them share a small
+file of drawing helpers, layout/draw.tcl), and the modulator top, which
 places the four in a row and wires them over a channel below. `make layout`
 draws them into build/layout/. The DAC's unit arrays are common-centroid
 (unit maps in the design notes).

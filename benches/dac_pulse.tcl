@@ -6,27 +6,9 @@
 # so the units are found here by their nets, in the DAC subcircuit of
 # $SIGNOFF_NETLIST, and their names are written into the deck.
 
+source [file join [file dirname [info script]] command.tcl]
+
 set root [pwd]
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-    if {![info exists env($name)]} {
-        puts stderr "dac_pulse: $name is not set"
-        exit 1
-    }
-}
-
-proc fail {message} {
-    puts stderr "dac_pulse: $message"
-    exit 1
-}
-
-proc slurp {path} {
-    if {[catch {open $path r} channel]} {
-        fail "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # Units of one polarity: model, gate net, and the nets of their channel ends.
 # The extraction may list drain and source either way round. The model

@@ -10,27 +10,10 @@
 # line allows larger ones. Every attempt is kept
 # in its own log; the figures are those of the attempt that completed.
 
-proc fail {message} {
-    puts stderr "run_deck: $message"
-    exit 1
-}
-
-proc slurp {path} {
-    if {[catch {open $path r} channel]} {
-        fail "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join [file dirname [info script]] command.tcl]
 
 if {[llength $argv] != 1} {
     fail "usage: run_deck.tcl DECK"
-}
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-    if {![info exists env($name)]} {
-        fail "$name is not set"
-    }
 }
 set root [pwd]
 set deckPath [lindex $argv 0]

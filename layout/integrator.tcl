@@ -114,6 +114,21 @@ proc ring_middle {inst margin} {
 # has gate contacts at both ends, since a bare gate end leaves the pSD short.
 set ring_short {guard 1 glc 0 grc 0 full_metal 0 viagate 0 topc 1 botc 1}
 set ring_tall {guard 1 glc 1 grc 1 rlcov 60 full_metal 0 viagate 0 topc 1 botc 1}
+
+# a mirror pair either side of the column's middle line, its rings with their
+# bottoms at bottom; returns the top of the rings
+proc pair {left right generator params bottom margin} {
+    global column_middle pair_gap ring_short
+    set params [concat $params $ring_short]
+    place $left $generator $params 0 [expr {$bottom - $margin}]
+    set centre [ring $left $margin]
+    set device_width [expr {[lindex $centre 2] - [lindex $centre 0]}]
+    moveto $left [expr {$column_middle - $pair_gap / 2.0 - $device_width - $margin}] \
+        [expr {$bottom - $margin}]
+    place $right $generator $params \
+        [expr {$column_middle + $pair_gap / 2.0 - $margin}] [expr {$bottom - $margin}]
+    return [lindex [ring $right $margin] 3]
+}
 set pmos_margin 0.77
 set nmos_margin 0.46
 set pair_gap 1.2
@@ -176,41 +191,20 @@ if {$cload_y < 0.3} { error "Cload does not fit under Cint" }
 moveto xcload $cload_x $cload_y
 
 # folding cascodes
-place xfc_ref sg13_hv_nmos [concat {w 6 l 2 nf 1} $ring_short] 0 [expr {$fc_bottom - $nmos_margin}]
-set centre [ring xfc_ref $nmos_margin]
-set device_width [expr {[lindex $centre 2] - [lindex $centre 0]}]
-moveto xfc_ref [expr {$column_middle - $pair_gap / 2.0 - $device_width - $nmos_margin}] \
-    [expr {$fc_bottom - $nmos_margin}]
-place xfc_out sg13_hv_nmos [concat {w 6 l 2 nf 1} $ring_short] \
-    [expr {$column_middle + $pair_gap / 2.0 - $nmos_margin}] [expr {$fc_bottom - $nmos_margin}]
-set fc_top [lindex [ring xfc_out $nmos_margin] 3]
+set fc_top [pair xfc_ref xfc_out sg13_hv_nmos {w 6 l 2 nf 1} $fc_bottom $nmos_margin]
 
 set y_mirror [expr {$fc_top + 2.0}]
 set y_vout [expr {$fc_top + 3.4}]
 set tc_bottom [expr {$fc_top + 6.5}]
 
 # mirror cascodes
-place xtc_ref sg13_hv_pmos [concat {w 6 l 1 nf 1} $ring_short] 0 [expr {$tc_bottom - $pmos_margin}]
-set centre [ring xtc_ref $pmos_margin]
-set device_width [expr {[lindex $centre 2] - [lindex $centre 0]}]
-moveto xtc_ref [expr {$column_middle - $pair_gap / 2.0 - $device_width - $pmos_margin}] \
-    [expr {$tc_bottom - $pmos_margin}]
-place xtc_out sg13_hv_pmos [concat {w 6 l 1 nf 1} $ring_short] \
-    [expr {$column_middle + $pair_gap / 2.0 - $pmos_margin}] [expr {$tc_bottom - $pmos_margin}]
-set tc_top [lindex [ring xtc_out $pmos_margin] 3]
+set tc_top [pair xtc_ref xtc_out sg13_hv_pmos {w 6 l 1 nf 1} $tc_bottom $pmos_margin]
 
 set y_top_nodes [expr {$tc_top + 1.2}]
 set mirror_bottom [expr {$tc_top + 2.4}]
 
 # top mirror
-place xtop_ref sg13_hv_pmos [concat {w 4 l 2 nf 1} $ring_short] 0 [expr {$mirror_bottom - $pmos_margin}]
-set centre [ring xtop_ref $pmos_margin]
-set device_width [expr {[lindex $centre 2] - [lindex $centre 0]}]
-moveto xtop_ref [expr {$column_middle - $pair_gap / 2.0 - $device_width - $pmos_margin}] \
-    [expr {$mirror_bottom - $pmos_margin}]
-place xtop_out sg13_hv_pmos [concat {w 4 l 2 nf 1} $ring_short] \
-    [expr {$column_middle + $pair_gap / 2.0 - $pmos_margin}] [expr {$mirror_bottom - $pmos_margin}]
-set mirror_top [lindex [ring xtop_out $pmos_margin] 3]
+set mirror_top [pair xtop_ref xtop_out sg13_hv_pmos {w 4 l 2 nf 1} $mirror_bottom $pmos_margin]
 
 # tail source under vdda: two 24u/20u fingers, source in the middle
 place xtail sg13_hv_pmos [concat {w 24 l 20 nf 2 conn_gates 1} $ring_tall] \

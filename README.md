@@ -79,7 +79,9 @@ channel converted at every corner: at -1, -0.5, 0, +0.5 and +1 uA it stored
 codes 25, 77, 127, 178 and 230 at tt over 256 clocks, against 25.6, 76.8,
 128, 179.2 and 230.4 for an ideal modulator, and 25, 76, 178 and 229 (at
 -1, -0.5, +0.5 and +1 uA) at both ss_cold and ff_hot. That `make test` took
-68 minutes of CPU and 12.5 minutes on 8 cores. A chain run takes about 4.5
+68 minutes of CPU and 12.5 minutes on 8 cores; `.ci/run` on a clean clone
+of commit 2c7d80a, with the same circuits, took 74 minutes of CPU and 13.3
+minutes, with the same three runs retried. A chain run takes about 4.5
 minutes of CPU, over the plan's 4-minute target, and 2 of the 13 chain runs
 stopped with "timestep too small" once and completed on their retry; both
 stand open in `signoff/pending`.

@@ -57,7 +57,7 @@ build/decimator: rtl/decimator.sv
 
 # one conversion of the whole channel at typical, printing the code
 convert: build
-	-signoff sim $(CONFIG) chain --corner tt --at iin=$(IIN)
+	signoff sim $(CONFIG) chain --corner tt --at iin=$(IIN)
 
 unit-test: build
 	tclsh tests/budget_test.tcl

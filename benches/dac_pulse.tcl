@@ -8,8 +8,6 @@
 
 source [file join [file dirname [info script]] command.tcl]
 
-set root [pwd]
-
 # Units of one polarity: model, gate net, and the nets of their channel ends.
 # The extraction may list drain and source either way round. The model
 # reports a channel current that does not depend on that order, into the
@@ -22,7 +20,7 @@ set polarities {
 # device lines of the DAC subcircuit, continuation lines joined
 set lines {}
 set inside 0
-foreach line [split [slurp $env(SIGNOFF_NETLIST)] \n] {
+foreach line [split $netlist \n] {
     set line [string trim $line]
     if {[regexp -nocase {^\.subckt\s+dac\s} $line]} {
         set inside 1
@@ -61,32 +59,18 @@ foreach {polarity spec} $polarities {
     set sums($polarity) [join $terms " + "]
 }
 
-set deck [slurp [file join $root benches dac_pulse.sp]]
-set lines [split $deck \n]
-set body [join [lrange $lines 1 end] \n]
-set body [string map [list \
+set lines [expand benches/dac_pulse.sp]
+set body [lmap line [lrange $lines 1 end] {string map [list \
     {{saved}} [join [concat $probes(plus) $probes(minus)]] \
     {{plus}} $sums(plus) \
-    {{minus}} $sums(minus) \
-    {.include benches/} ".include $root/benches/"] $body]
-set run [file join $env(SIGNOFF_DIR) dac_pulse.sp]
-set channel [open $run w]
-puts $channel [lindex $lines 0]
-puts $channel ".include $env(SIGNOFF_HEADER)"
-puts $channel ".include $env(SIGNOFF_NETLIST)"
-puts $channel $body
-close $channel
-
-cd $env(SIGNOFF_DIR)
-if {[catch {exec ngspice -b $run 2>@1} output]} {
+    {{minus}} $sums(minus)] $line}]
+lassign [run_ngspice dac_pulse [lindex $lines 0] $body] status output
+if {$status} {
     puts $output
-    fail "ngspice failed"
+    fail "ngspice failed, see $dir/dac_pulse.log"
 }
-set log [open [file join $env(SIGNOFF_DIR) dac_pulse.log] w]
-puts $log $output
-close $log
 if {[regexp -nocase {error|aborted|too small} $output]} {
-    fail "ngspice reported a problem, see $env(SIGNOFF_DIR)/dac_pulse.log"
+    fail "ngspice reported a problem, see $dir/dac_pulse.log"
 }
 
 set figures {charge_p_fc charge_n_fc charge_pair_fc i_plus_ua i_minus_ua}

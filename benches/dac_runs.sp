@@ -1,25 +1,5 @@
 DAC runs of 1, 2, 4 and 16 clocks at a density of exactly one half
-.include benches/iref.inc
-
-vdda vdda 0 {vdd}
-xbias vdda 0 vbn vbp vcn vcp vtn vtp bias
-xdac vdda 0 sum q qb vbn vbp dac
-vsum sum 0 1.2
-
-* charge into the held node, integrated by the simulator, as in dac_pulse
-fcharge 0 charge vsum 1
-ccharge charge 0 1p
-rcharge charge 0 1e15
-.ic v(charge)=0
-
-* Q and Qb with matched 2 ns edges through the comparator's output impedance,
-* runs of one clock to start with
-vq qsrc 0 pulse(0 {vdd} 1u 2n 2n 998n 2u)
-vqb qbsrc 0 pulse({vdd} 0 1u 2n 2n 998n 2u)
-rq qsrc q 2k
-rqb qbsrc qb 2k
-xwire_q q 0 cparasitic c=40f
-xwire_qb qb 0 cparasitic c=40f
+.include benches/dac_held.inc
 
 .option method=gear reltol=1e-4
 .control

@@ -15,49 +15,7 @@ source [file join [file dirname [info script]] command.tcl]
 if {[llength $argv] != 1} {
     fail "usage: run_deck.tcl DECK"
 }
-set root [pwd]
 set deckPath [lindex $argv 0]
-set dir $env(SIGNOFF_DIR)
-set netlist [slurp $env(SIGNOFF_NETLIST)]
-
-# Cells that the netlist defines replace the deck's own includes of them.
-set defined {}
-foreach {- name} [regexp -all -inline -nocase -line {^\s*\.subckt\s+(\S+)} $netlist] {
-    lappend defined [string tolower $name]
-}
-
-# Includes of the project's files are read in place, so that paths and
-# $ROOT/build files point into the run folder.
-proc expand {path} {
-    global root dir defined
-    set out {}
-    foreach line [split [slurp [file join $root $path]] \n] {
-        if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> file]} {
-            set cell [file rootname [file tail $file]]
-            if {[string match analog/* $file] && [string tolower $cell] in $defined} {
-                lappend out "* $file is taken from the netlist"
-                continue
-            }
-            if {[file exists [file join $root $file]]} {
-                lappend out "* $file"
-                lappend out {*}[expand $file]
-                continue
-            }
-        }
-        while {[regexp {\$ROOT/build/([A-Za-z0-9_.]+)} $line -> built]} {
-            if {![file exists [file join $root build $built]]} {
-                fail "build/$built is missing"
-            }
-            set link [file join $dir $built]
-            if {![file exists $link]} {
-                file link -symbolic $link [file join $root build $built]
-            }
-            set line [string map [list "\$ROOT/build/$built" "./$built"] $line]
-        }
-        lappend out $line
-    }
-    return $out
-}
 
 set lines [expand $deckPath]
 set title [lindex $lines 0]
@@ -115,20 +73,7 @@ foreach maximum $maxima {
     incr attempt
     set tran "tran $step $stop $start $maximum$uic"
     set deck [lreplace $body $tranIndex $tranIndex $tran]
-    set run [file join $dir "run$attempt.sp"]
-    set channel [open $run w]
-    puts $channel $title
-    puts $channel ".include $env(SIGNOFF_HEADER)"
-    puts $channel ".include $env(SIGNOFF_NETLIST)"
-    puts $channel [join $deck \n]
-    close $channel
-
-    cd $dir
-    set status [catch {exec ngspice -b $run 2>@1} output]
-    cd $root
-    set log [open [file join $dir "run$attempt.log"] w]
-    puts $log $output
-    close $log
+    lassign [run_ngspice run$attempt $title $deck] status output
 
     if {[regexp -nocase {timestep too small} $output]} {
         puts stderr "run_deck: attempt $attempt ($tran) stopped with timestep too small"

@@ -1,16 +1,17 @@
 CONFIG := signoff/mahcurrentadc.toml
 RESULTS := build/signoff/mahcurrentadc/spec/values.csv
 IIN ?= 0.5u
+CORNER ?= tt
 
 LAYOUT_CELLS := bias integrator comparator dac modulator
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all build layout crossings convert unit-test signoff budget budget-check test clean
+.PHONY: all build layout flow crossings convert convert-model unit-test signoff budget budget-check test plots clean
 
 all: build
 
-build: build/decimator layout
+build: build/decimator build/channel_logic build/channel_logic_256 layout
 
 # Each cell is drawn in a folder of its own. The generators name a device cell
 # after its parameters, so the leaves' folders may hold the same device under
@@ -55,12 +56,34 @@ build/decimator: rtl/decimator.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
-# one conversion of the whole channel at typical, printing the code
+LOGIC_SOURCES := rtl/frame_timer.sv rtl/decimator.sv rtl/channel_logic.sv
+
+build/channel_logic: $(LOGIC_SOURCES)
+	mkdir -p build
+	iverilog -g2012 -s channel_logic -o $@ $(LOGIC_SOURCES)
+
+# the chain's copy, with a frame of 256 clocks
+build/channel_logic_256: $(LOGIC_SOURCES)
+	mkdir -p build
+	iverilog -g2012 -s channel_logic -P channel_logic.FRAME_CLOCKS=256 -o $@ $(LOGIC_SOURCES)
+
+# the logic through the stock flow into build/flow
+flow:
+	tclsh flow/flow.tcl build/flow
+
+# one conversion of the whole channel at typical on transistors, printing
+# the code of a 256-clock frame
 convert: build
 	signoff sim $(CONFIG) chain --corner tt --at iin=$(IIN)
 
+# one 4096-clock conversion of the model, its parameters from block runs at
+# CORNER, printing the 12-bit code (and the model's INL and offset there)
+convert-model: build
+	signoff sim $(CONFIG) model --corner $(CORNER) --at iin=$(IIN)
+
 unit-test: build
 	tclsh tests/budget_test.tcl
+	tclsh tests/model_test.tcl
 	sh tests/decimator_cosim.sh
 
 signoff: build
@@ -75,6 +98,19 @@ budget-check:
 
 # what CI runs
 test: unit-test signoff budget-check
+
+# plots for the documents from the results of make test, with a denser sweep
+# of the conveyor's phase margin over the input current, and the conveyor's
+# noise estimate at each corner (no row reads it, so signoff run skips it)
+PM_INPUTS := -1u,-300n,-100n,-30n,-10n,-3n,3n,10n,30n,100n,300n,1u
+
+plots:
+	mkdir -p build/plots
+	signoff sim $(CONFIG) conveyor_ac --corner tt,ss_cold,ff_hot --at iin=$(PM_INPUTS) -j 2 \
+		--out build/plots/conveyor_pm > build/plots/conveyor_pm.log 2>&1 || { tail -20 build/plots/conveyor_pm.log; exit 1; }
+	signoff sim $(CONFIG) conveyor_noise --corner tt,ss_cold,ff_hot -j 2 \
+		--out build/plots/conveyor_noise > build/plots/conveyor_noise.log 2>&1 || { tail -20 build/plots/conveyor_noise.log; exit 1; }
+	python3 doc/plot_results.py --pm-inputs=$(PM_INPUTS)
 
 clean:
 	rm -rf build

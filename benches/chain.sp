@@ -29,7 +29,7 @@ bideal ideal 0 v = 0.5 * (1 + {iin} / 1.25e-6)
 * again with a smaller maximum step.
 .option method=trap reltol=1e-3 klu rshunt=1e12
 .control
-save v(dec_code) v(ideal) v(xchannel.xmodulator.vint)
+save v(dec_code) v(ideal) v(xchannel.xmodulator.vint) v(xchannel.q_analog) v(vdda)
 tran 25n 267.9u
 let code = v(dec_code)[length(v(dec_code)) - 1]
 if code < 0
@@ -40,6 +40,8 @@ let density = code / 256
 let density_error = abs(density - v(ideal)[0])
 let vint_min = vecmin(v(xchannel.xmodulator.vint))
 let vint_max = vecmax(v(xchannel.xmodulator.vint))
-print code density density_error vint_min vint_max
+* the DAC's state at the operating point, where the agreement bench starts the model
+let dac_start = v(xchannel.q_analog)[0] > v(vdda)[0] / 2
+print code density density_error vint_min vint_max dac_start
 .endc
 .end

@@ -1,20 +1,8 @@
-# Shared by the command benches (dac_pulse.tcl, run_deck.tcl): how they fail,
-# how they read a deck, and how they run it on the netlist that signoff gives.
+# Shared by the command benches that run decks (dac_pulse.tcl, run_deck.tcl,
+# model.tcl, agreement.tcl): how they read a deck, and how they run it on the
+# netlist that signoff gives.
 
-# Every failure ends the bench with a non-zero exit, so that no figure stands.
-proc fail {message} {
-    puts stderr "[file rootname [file tail $::argv0]]: $message"
-    exit 1
-}
-
-proc slurp {path} {
-    if {[catch {open $path r} channel]} {
-        fail "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join [file dirname [info script]] basics.tcl]
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
     if {![info exists env($name)]} {

@@ -52,7 +52,7 @@ xload_qb qb 0 cparasitic c=40f
 xlevel vddd 0 qb out level_down
 
 .option method=gear reltol=1e-3 klu rshunt=1e12
-.save v(vdda) v(vddd) v(phi1) v(phi2) v(q) v(qb) v(out) v(inp) v(inp_source) i(vdda_cmp)
+.save v(vdda) v(vddd) v(clk) v(phi1) v(phi2) v(q) v(qb) v(out) v(inp) v(inp_source) i(vdda_cmp)
 
 .control
 tran 25n 13.2u
@@ -64,6 +64,8 @@ let errors = 0
 let out_errors = 0
 let delays = 0 * vector(13)
 let skews = 0 * vector(13)
+let out_delays = 0 * vector(13)
+let toggled = 0 * vector(13)
 let cycle = 1
 while cycle <= 12
   let before = cycle * 1e-6 + 400e-9
@@ -91,6 +93,10 @@ while cycle <= 12
     meas tran t_qb when v(qb)=$&half cross=1 td=$&t_phi1
     let delays[cycle] = (max(t_q, t_qb) - t_phi2) * 1e9
     let skews[cycle] = abs(t_q - t_qb) * 1e9
+    meas tran t_clk when v(clk)=$&core_half fall=1 td=$&before
+    meas tran t_out when v(out)=$&core_half cross=1 td=$&t_clk
+    let out_delays[cycle] = (t_out - t_clk) * 1e9
+    let toggled[cycle] = 1
   end
   let cycle = cycle + 1
 end
@@ -103,11 +109,18 @@ meas tran kick_max max kick from=3.8u to=4.74u
 let kick_mv = kick_max * 1e3
 let delay_ns = vecmax(delays)
 let skew_ns = vecmax(skews)
+
+* core-level output after the falling CLK edge, the timing of the
+* decimator's bit_in, over the cycles where it toggled
+let clk_out_max_ns = vecmax(out_delays)
+let clk_out_min_ns = vecmin(out_delays + 1e6 * (1 - toggled))
 let idda_ua = -idda_avg * 1e6
 echo "errors = $&errors"
 echo "out_errors = $&out_errors"
 echo "delay_ns = $&delay_ns"
 echo "skew_ns = $&skew_ns"
+echo "clk_out_min_ns = $&clk_out_min_ns"
+echo "clk_out_max_ns = $&clk_out_max_ns"
 echo "idda_ua = $&idda_ua"
 echo "kick_mv = $&kick_mv"
 .endc

@@ -1,4 +1,4 @@
-* Counting decimator for the chain testbench, storing one frame after the settling clocks
+* Channel logic for the chain testbench: the frame timer and decimator store one frame after the settling clocks
 * The channel starts from its operating point with the sensor current already
 * flowing, so the Randles cell needs no settling and 12 clocks let the loop
 * find its cycle.
@@ -7,36 +7,30 @@
 
 * clk timing as the chain drives it
 .param decimator_first_edge=0.5u decimator_period=1u
-.param decimator_rst_edge={decimator_first_edge + (settle_clocks - 1)*decimator_period}
-.param decimator_sto_edge={decimator_rst_edge + frame_clocks*decimator_period}
-.param decimator_half={decimator_period/2}
+.param decimator_release={decimator_first_edge + (settle_clocks - 0.5)*decimator_period}
 
-* rst_n, rst and sto at core level
+* rst_n at core level
 * rst_n starts high and then falls, because Icarus sees no edge on an input
-* that is low from time 0. rst and sto straddle their rising clock edge by half
-* a period on each side.
-vdecimator_rst_n dec_rst_n 0 pwl(0 {vddd} 0.1u {vddd} 0.102u 0 0.3u 0 0.302u {vddd})
-vdecimator_rst dec_rst 0 pwl(0 0
-+ {decimator_rst_edge - decimator_half} 0 {decimator_rst_edge - decimator_half + 2n} {vddd}
-+ {decimator_rst_edge + decimator_half} {vddd} {decimator_rst_edge + decimator_half + 2n} 0)
-vdecimator_sto dec_sto 0 pwl(0 0
-+ {decimator_sto_edge - decimator_half} 0 {decimator_sto_edge - decimator_half + 2n} {vddd}
-+ {decimator_sto_edge + decimator_half} {vddd} {decimator_sto_edge + decimator_half + 2n} 0)
+* that is low from time 0. It rises half a clock before the first bit of the
+* frame, so the timer's first frame of 256 clocks is the frame that we count,
+* and the timer stores it on its last clock.
+vdecimator_rst_n dec_rst_n 0 pwl(0 {vddd} 0.1u {vddd} 0.102u 0
++ {decimator_release} 0 {decimator_release + 2n} {vddd})
 
 * bridges into the logic
 * One threshold for both levels, so the bridge never passes an unknown state
 * that Icarus would take as a second clock edge.
-adecimator_in [clk dec_rst_n q dec_sto dec_rst] [dec_clk_d dec_rst_n_d dec_q_d dec_sto_d dec_rst_d]
+adecimator_in [clk dec_rst_n q] [dec_clk_d dec_rst_n_d dec_q_d]
 + decimator_core_in
 .model decimator_core_in adc_bridge in_low={vddd/2} in_high={vddd/2}
 
-* decimator in Icarus
-* A missing build/decimator hangs ngspice instead of stopping it with an error.
-adecimator [dec_clk_d dec_rst_n_d dec_q_d dec_sto_d dec_rst_d]
+* channel_logic in Icarus, built with FRAME_CLOCKS 256
+* A missing build/channel_logic_256 hangs ngspice instead of stopping it with an error.
+adecimator [dec_clk_d dec_rst_n_d dec_q_d]
 + [dec_code11_d dec_code10_d dec_code9_d dec_code8_d dec_code7_d dec_code6_d
 + dec_code5_d dec_code4_d dec_code3_d dec_code2_d dec_code1_d dec_code0_d dec_valid_d]
 + decimator_cosim
-.model decimator_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/decimator"]
+.model decimator_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/channel_logic_256"]
 
 * code as a voltage
 * Every bit reads 0 or 1 V, and dec_code holds the code in volts, or -1 until a

@@ -384,6 +384,73 @@ The chain starts from its operating point with the sensor current already
 flowing, so the Randles cell needs no settling time. It now counts after 12
 clocks instead of 44, which saves a tenth of its CPU time.
 
+Whole-channel time step against CPU time
+----------------------------------------
+With its logic in XSPICE, ngspice cuts the truncation tolerance (trtol) of a
+whole-channel deck from 7 to 1, and a chain run then takes 65,000 time
+points and 250 to 300 s of CPU. We tried to win that back on copies of the
+13 chain decks of the full run made on commit c3050bb, on 6 to 8 cores at
+once, before the model's agreement runs were added:
+
+- ``set xtrtol=7``, with a hysteresis band on the decimator's q bridge: 2.3
+  times fewer points (125 to 155 s for a run that completed), but 10 of 13
+  runs stopped with "timestep too small", most of them 24 to 43 ns after a
+  falling CLK edge, where the slave latch opens.
+- The same with gmin 1e-11 (every one of the 10 runs that ended had
+  stopped) or with abstol 1e-11 and vntol 1e-5 (5 of 9 stopped). With no
+  XSPICE device at all, at the default trtol of 7, 2 of the 8 runs started
+  stopped within 31 us, so the bridges are not the cause.
+- ``xtrtol=3``: 9 of 12 stopped. ``xtrtol=7`` with a 10 ns maximum step:
+  all 4 runs at ff_hot stopped.
+- ``xtrtol=7`` with a breakpoint every 2.5 ns from 15 to 60 ns after each
+  falling edge: 5 of 6 completed 100 us, at 260 points a microsecond, no
+  fewer than at trtol 1.
+- reltol 2e-3: no fewer points, and ff_hot at -1 uA stopped. CLK edges of
+  10 ns instead of 5 ns: 25 % more points.
+- A maximum step of 5 ns, the old first retry: 370 to 410 s a run, and
+  tt at +0.5 uA stopped even there.
+
+The decks therefore stay at trtol 1. Where a run stops depends on the
+whole sequence of steps: ss_cold and ff_hot at -1 uA, which stop at their
+own step of 25 ns, completed with a maximum step of 20 ns (or with reltol
+8e-4) at the cost of one ordinary run. In the first full run with the model,
+made with retries at 20, 5 and 2 ns, ff_hot at +0.5 uA stopped at 25 ns
+and at 20 ns in both the chain and the agreement bench and completed only
+at 5 ns; the same deck completed with a 30 ns maximum step in 318 s of CPU. ``benches/deck_retries.tcl`` now retries at
+30 ns and 20 ns, then at 5 ns and 2 ns.
+
+Model started on the comparator threshold
+-----------------------------------------
+The first decimator bench counted 1025 instead of 1024 in a frame at a
+density of 0.25. With ideal parameters the integrator moves by multiples of
+0.5 V a clock at +-0.625 uA, and the model started at VREF, so one vint of
+its cycle sat exactly on the comparator threshold and rounding chose that
+bit. The bench starts the model 0.125 V above VREF, which keeps the cycle
+off the threshold, and the counts are exact.
+
+Strobes on the sampling edge
+----------------------------
+The same bench first gave 1024 in Verilator and 1025 in Icarus for that
+frame, because sto and rst were set right after a rising edge and the
+bench counted on the same edges. Strobes now change on falling edges, a
+reference count follows every rising edge, and the decimator's outputs
+are compared half a clock later, so both simulators agree.
+
+Frame flag behind a zero bit
+----------------------------
+In the reset test, a frame timer whose end-of-frame flag was left unreset
+still gave no unknown output, because the first count restart after
+release is unknown only when that clock's bit is a one. The reset test now
+forces a one on the first clock after release, and an unreset flag shows
+as 300 unknown output bits.
+
+Flow constraints
+----------------
+The platform reads the first ``set clk_period`` or ``-period N`` of the SDC
+for synthesis, and an expression such as ``$period`` reads as 0, so the SDC
+sets ``clk_period`` to a number. With no minimum input delay on rst_n its
+removal check sat on the clock tree's latency, so rst_n has 5 ns minimum.
+
 Layout slips
 ------------
 - The DAC script named a Tcl procedure ``units``. The device generators

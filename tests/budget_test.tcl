@@ -30,15 +30,7 @@ proc run {args} {
     return [list $code $output $errors]
 }
 
-proc report {name problems} {
-    global failures
-    if {[llength $problems] == 0} {
-        puts "pass  $name"
-    } else {
-        incr failures
-        puts "FAIL  $name: [join $problems {; }]"
-    }
-}
+source [file join [file dirname [info script]] report.tcl]
 
 proc squeeze {text} {
     return [regsub -all {[ \t]+} $text " "]

@@ -1,0 +1,57 @@
+# Compiling and running the channel model in Icarus
+
+set model_sources {
+    model/parameters.sv model/conveyor_model.sv model/dac_model.sv
+    model/integrator_model.sv model/comparator_model.sv model/channel_model.sv
+    rtl/decimator.sv benches/model_tb.sv
+}
+
+proc compile_model {binary} {
+    global root model_sources
+    set sources [lmap source $model_sources {file join $root $source}]
+    if {[catch {exec iverilog -g2012 -o $binary {*}$sources 2>@1} output]} {
+        fail "iverilog failed: $output"
+    }
+}
+
+# Runs conversions, each a list of input current, settling clocks, frame
+# clocks, starting vint and DAC state, and returns one dict per conversion
+# with iin, code, ones, vint_start and vint_end.
+proc run_model {binary parameters conversions runs} {
+    set channel [open $runs w]
+    foreach conversion $conversions {
+        puts $channel [join $conversion " "]
+    }
+    close $channel
+
+    if {[catch {exec vvp -n $binary +parameters=$parameters +runs=$runs 2>@1} output]} {
+        fail "the model stopped: $output"
+    }
+    set results {}
+    foreach line [split $output \n] {
+        if {[string match "conversion *" $line]} {
+            set fields [lrange [regexp -all -inline {\S+} $line] 2 end]
+            if {[llength $fields] != 10} {
+                fail "cannot read the model's line: $line"
+            }
+            lappend results $fields
+        } elseif {[regexp -nocase {error|fatal|warning} $line]} {
+            fail "the model reported: $line"
+        }
+    }
+    if {[llength $results] != [llength $conversions]} {
+        fail "the model made [llength $results] of [llength $conversions] conversions"
+    }
+    return $results
+}
+
+# a SPICE number such as 0.5u
+proc spice_number {text} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3}
+    if {![regexp -nocase {^([-+0-9.eE]+?)([fpnumk]?)$} $text -> number unit]
+            || ![string is double -strict $number]} {
+        fail "cannot read the number $text"
+    }
+    set unit [string tolower $unit]
+    return [expr {$unit eq "" ? double($number) : $number * [dict get $scale $unit]}]
+}

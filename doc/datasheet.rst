@@ -1,0 +1,425 @@
+mahcurrentadc datasheet
+=======================
+
+mahcurrentadc is the gas-sensor channel of a safety-monitor chip in IHP
+SG13G2. It holds the working electrode (WE) of an electrochemical sensor at
+VREF, takes the sensor current of up to +-1 uA and gives a 12-bit code for it
+every 4096 clocks of a 1 MHz clock. The analog part runs from vdda (2.7 to
+3.6 V) and the logic from vddd (1.08 to 1.32 V), over -40 to 85 C.
+
+How it works
+------------
+A class-AB potentiostat current conveyor keeps WE at VREF with a cascoded
+single-stage amplifier and an nMOS/pMOS follower pair. The pair splits the
+sensor current by polarity into two branches, and low-voltage cascode
+mirrors copy each branch 1:1 into the summing node of the modulator.
+
+The modulator is a first-order continuous-time delta-sigma loop. The
+summing node is the virtual ground of an integrator (a folded-cascode OTA
+with a 5 pF cap_cmim, Cint). A clocked comparator with a two-phase static
+latch decides on the integrator's output at every falling CLK edge, and its
+output q switches the feedback DAC, which puts +Iref into the summing node
+while q is 1 and takes Iref out of it while q is 0. Iref is 1.25 uA, a 5:4
+copy of the 1 uA bench reference on the IREF pin. The DAC switches its
+current sources at their sources under constant gate bias, so that the
+switching charge stays off their gates. A level-down inverter brings q into the core
+domain, where a frame timer and a counting decimator count the ones.
+
+The loop forces the mean DAC current to cancel the sensor current, so the
+ones density is
+
+    D = (1 + Iin / Iref) / 2
+
+and the code of a 4096-clock frame is 4096 D, held at 4095 for a frame of
+only ones. For example, +0.5 uA gives D = 0.7 and a code near 2867, and
++-1 uA gives codes near 3686 and 410. A code is refreshed every 4.096 ms.
+
+A clock generator makes the comparator's non-overlapping phases from CLK,
+and a bias network takes every gate line from the IREF pin. The modulator
+core (integrator, comparator, DAC and bias) is drawn, and its extraction is
+what the density and DAC figures below were simulated on.
+
+Pins
+----
+The analog channel (analog/channel.spice) ends at q, the bit stream at core
+level. The logic (rtl/channel_logic.sv) takes q as bit_in and drives code
+and valid.
+
+.. list-table:: Channel
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - description
+   * - vdda
+     - supply
+     - analog supply, 2.7 to 3.6 V
+   * - vddd
+     - supply
+     - core supply of the clock generator's input, the level-down and the logic, 1.08 to 1.32 V
+   * - vss
+     - supply
+     - ground
+   * - we
+     - analog
+     - working electrode of the sensor, held at VREF
+   * - vref
+     - analog input
+     - reference of the conveyor and the integrator, 1.2 V, no DC current
+   * - iref
+     - analog input
+     - 1 uA reference current into the DAC's diode (the line vbn)
+   * - clk
+     - input
+     - 1 MHz clock at core level
+   * - q
+     - output
+     - bit stream at core level, 1 when the DAC puts +Iref into the summing node
+
+.. list-table:: Logic
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - description
+   * - clk
+     - input
+     - the same 1 MHz clock; the rising edge samples bit_in
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - bit_in
+     - input
+     - q of the channel
+   * - code[11:0]
+     - output
+     - ones of the last frame, 0 to 4095
+   * - valid
+     - output
+     - asserted from the first stored frame on
+
+The frame timer asserts the decimator's sto and rst together on the last
+clock of every frame of 4096 clocks, so every frame holds exactly 4096 bits
+and code changes on that clock. q changes 31 to 51 ns after the falling CLK
+edge (clk_out_min_ns and clk_out_max_ns of the comparator bench over the
+three corners), half a clock before the rising edge that samples it, and
+the flow's constraints take bit_in from 21 to 61 ns after the falling edge.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - min
+     - typical
+     - max
+     - unit
+   * - vdda
+     - 2.7
+     - 3.3
+     - 3.6
+     - V
+   * - vddd
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - sensor current
+     - -1
+     -
+     - 1
+     - uA
+   * - CLK frequency
+     -
+     - 1
+     -
+     - MHz
+   * - IREF
+     -
+     - 1
+     -
+     - uA
+   * - VREF
+     -
+     - 1.2
+     -
+     - V
+
+The sensor is modelled as a Randles cell (1 kOhm solution resistance, 10 nF
+double layer, 10 MOhm charge transfer) driven by a current source with
+100 MOhm in parallel. Inputs beyond +-1.25 uA drive the density to 0 or 1.
+
+Results
+-------
+Every figure below comes from the run named at the end of this section.
+The tag says what was simulated: schematic (every block a schematic with
+estimated wire loads), extracted (the drawn modulator core as its
+capacitance-only extraction, the rest schematic), model (the real-number
+model with parameters from block runs on the extracted core at that
+corner) or logic (RTL, or the logic's layout from the stock flow).
+
+.. list-table:: Conversion
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - tag
+   * - ones density error at -0.5 / +0.5 uA, 256 clocks
+     - at most 0.02
+     - 0.0008 / 0.0047
+     - 0.0031 / 0.0047
+     - 0.0031 / 0.0047
+     - extracted
+   * - ones density error at -1 / +1 uA, 256 clocks
+     - at most 0.02
+     - 0.0023 / 0.0016
+     - 0.0023 / 0.0055
+     - 0.0023 / 0.0055
+     - extracted
+   * - ones density error at zero input, 256 clocks
+     - at most 0.02
+     - 0.0039
+     -
+     -
+     - extracted
+   * - INL, 41 steps of 4096 clocks, endpoint fit
+     - at most 4 LSB
+     - 1.20 LSB
+     - 1.43 LSB
+     - 1.33 LSB
+     - model
+   * - model density against the transistors', +0.5 uA, 256 clocks
+     - at most 0.01
+     - 0.0039
+     - 0.0039
+     - 0
+     - model, extracted
+   * - zero-input offset current (stretch)
+     - at most 1 nA at 85 C
+     - 3.17 nA (3.10 nA at 85 C)
+     - 1.29 nA
+     - 4.63 nA
+     - model
+   * - input-referred current noise, 4096-clock count (estimate)
+     -
+     - 55 pA RMS
+     - 50 pA RMS
+     - 58 pA RMS
+     - schematic
+
+.. list-table:: Blocks
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - tag
+   * - WE shift over -1 to +1 uA
+     - at most 2 mV
+     - 0.017 mV
+     - 0.020 mV
+     - 0.017 mV
+     - schematic
+   * - conveyor offset, sigma of 30 samples
+     - at most 3 mV
+     - 1.61 mV
+     -
+     -
+     - schematic
+   * - conveyor phase margin, Randles cell (worst of +-10 nA, +-1 uA)
+     - at least 50 deg
+     - 71.9 deg
+     - 74.7 deg
+     - 69.5 deg
+     - schematic
+   * - DAC imbalance
+     - at most 2 %
+     - 0.54 %
+     - 0.24 %
+     - 0.77 %
+     - extracted
+   * - DAC imbalance, sigma of 30 samples
+     - at most 1 %
+     - 0.53 %
+     -
+     -
+     - extracted
+   * - integrator phase margin
+     - at least 60 deg
+     - 85.8 deg
+     - 86.0 deg
+     - 84.3 deg
+     - extracted
+   * - bias start-up
+     - at most 100 us
+     - 10.9 us
+     - 10.9 us
+     - 10.9 us
+     - extracted
+   * - vdda current at zero input, 3.3 V
+     - at most 65 uA
+     - 26.3 uA
+     -
+     -
+     - extracted
+
+.. list-table:: Logic
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - value
+     - tag
+   * - decimator bench, failed checks of 55696
+     - 0
+     - 0
+     - logic (Verilator)
+   * - outputs unknown after reset
+     - 0
+     - 0
+     - logic (Icarus)
+   * - routing violations
+     - 0
+     - 0
+     - logic layout
+   * - worst setup slack, slow and fast corners, 5 % derate
+     - at least 0
+     - 438 ns
+     - logic layout
+   * - worst hold slack, slow and fast corners, 5 % derate
+     - at least 0
+     - 0.175 ns
+     - logic layout
+
+The model's parameters at each corner, from its block runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - integrator Cint
+     - 5.02 pF
+     - 5.52 pF
+     - 4.52 pF
+   * - OTA DC gain
+     - 20700
+     - 23300
+     - 18800
+   * - OTA offset at the summing node
+     - 15 uV
+     - 4 uV
+     - 70 uV
+   * - comparator offset, delay after the falling CLK edge
+     - 0.38 mV, 38 ns
+     - 0.38 mV, 45 ns
+     - 0.63 mV, 33 ns
+   * - DAC I+ and I-
+     - 1.2623 and 1.2555 uA
+     - 1.2579 and 1.2548 uA
+     - 1.2658 and 1.2561 uA
+   * - DAC pulse charge, + and - polarity
+     - -0.48 and 0.066 fC
+     - -0.48 and 0.048 fC
+     - -0.47 and 0.076 fC
+   * - DAC pair charge after runs of 1 and 16 clocks
+     - -0.42 and -0.93 fC
+     - -0.44 and -0.76 fC
+     - -0.39 and -0.92 fC
+   * - output conductance: conveyor, DAC on + and on -
+     - 9.1 pS, 1.0 and 6.1 nS
+     - 11 pS, 1.5 and 6.7 nS
+     - 8.5 pS, 0.93 and 5.6 nS
+
+The comparator's offset is found to 0.25 mV, the step of its climbing
+input. The zero-input offset is mostly half the DAC imbalance, which the
+channel reads as an input current (I+ - I-)/2 at zero input: 3.4 nA at tt.
+
+The figures come from ``.ci/run`` (which runs ``make test``) on a clean
+clone of commit 7dd4439 with an empty HOME, and the noise and the plots from
+``make plots`` in that clone after it. The model's figures at ss_cold and
+ff_hot are at their corners' own temperatures, and its offset at 85 C is the
+tt corner run at 85 C, as the stretch row asks.
+
+Noise
+-----
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the channel's noise is an estimate from ``.noise`` on the
+conveyor at zero input (``benches/conveyor_noise.sp``). The input-referred
+current noise, weighted by the sinc response of a 4096-clock count and
+integrated from 0.12 Hz to 1.2 MHz, is 55 pA RMS at tt (50 pA at ss_cold
+and 58 pA at ff_hot), under 0.1 LSB. The density rises with frequency above
+about 25 Hz, because the input pair's voltage noise drives
+the sensor's 10 nF double layer, so a brick-wall bandwidth of 122 Hz would
+understate it by about 1.5 times. The input pair and the branch mirrors
+give most of it. The noise of the modulator core is not included.
+
+Plots
+-----
+The plots are made by ``make plots`` (``doc/plot_results.py``) from the
+runs named under Results and a phase-margin sweep of the conveyor.
+
+.. image:: inl.png
+
+INL of the model after the endpoint fit, 41 steps, each corner.
+
+.. image:: transfer.png
+
+Ones density against input: the model over 4096 clocks and the transistor
+chain over 256 clocks.
+
+.. image:: conveyor_pm.png
+
+Phase margin of the conveyor loop with the Randles cell against the sensor
+current.
+
+.. image:: core_layout.png
+
+The drawn modulator core: bias, integrator, comparator and DAC.
+
+The model
+---------
+The real-number model in model/ is one SystemVerilog module for each block
+and a channel module that joins them. Between two falling CLK edges it
+integrates the currents into the summing node on Cint: the conveyor's copy
+of the input, read from the 41 points of its DC sweep, and the DAC's +I+ or
+-I-, each bent by its output conductance through the summing node's
+movement (the OTA's offset and vint over its gain). The comparator decides
+on vint against VREF plus its offset, and the DAC follows after the
+comparator's delay with the edge charge of the polarity that turns on,
+which grows with the time that polarity was off.
+
+The ``model`` bench makes every parameter from block runs at its own corner
+on the extracted DAC, integrator, comparator and bias: the conveyor's DC
+sweep and output conductance, the integrator's gain, offset and Cint, the
+comparator's offset (from an input climbing by 0.25 mV a cycle) and delay,
+the DAC's currents and the charge of each polarity's pulse
+(``benches/dac_pulse.sp``), its pair charge against run length
+(``benches/dac_runs.sp``) and its output conductance. It then converts 41
+steps across +-1 uA, 4096 clocks each, and a zero-input record of 65536
+clocks for the offset.
+
+Open items
+----------
+The zero-input offset current misses the stretch goal of 1 nA at 85 C
+(3.10 nA at tt), because the DAC's imbalance of 0.24 to 0.77 % is far above
+the 0.04 % that the offset budget gives it. It meets its own limit of 2 %.
+Every device longer than 10 um, the DAC's and the bias network's unit
+sources among them, lies outside the length range that the PDK gives for its
+sg13_hv model. CI takes about 99 minutes of CPU, over its 80-minute
+ceiling, nearly all of it in whole-channel transient runs. The reasons and
+best figures are kept in ``signoff/pending``.

@@ -34,8 +34,10 @@ Each figure is tagged with the netlist it comes from. "Extracted" means that
 the drawn modulator core (integrator, comparator, DAC and bias, with their
 wiring) ran as its capacitance-only extraction; the conveyor, the clock
 generator, the level-down and the channel's own wiring stay schematics with
-estimated wire loads. Corners are tt, ss_cold (ss, -40 C, 2.7 V, 1.08 V
-core) and ff_hot (ff, 85 C, 3.6 V, 1.32 V core).
+estimated wire loads. "Model" figures come from the real-number model, whose
+parameters the model bench takes from block runs at the same corner on the
+extracted blocks. Corners are tt, ss_cold (ss, -40 C, 2.7 V, 1.08 V core) and
+ff_hot (ff, 85 C, 3.6 V, 1.32 V core).
 
 | row | limit | figure (worst over corners) | where | source |
 |---|---|---|---|---|
@@ -49,7 +51,7 @@ core) and ff_hot (ff, 85 C, 3.6 V, 1.32 V core).
 | ones density error at +-0.5 uA, 256 clocks | at most 0.02 | 0.0047 | tt, +0.5 uA | extracted core |
 | ones density error at 0 and +-1 uA, typical | at most 0.02 | 0.0039 | tt, 0 | extracted core |
 | ones density error at +-1 uA, every corner | at most 0.02 | 0.0055 | ss_cold, +1 uA | extracted core |
-| ones density error after power-up, IREF 50 us late, 64 clocks (own row) | at most 0.035 | 0.0125 | tt | extracted core |
+| ones density error after power-up, IREF 50 us late, 64 clocks (own row) | at most 0.035 | 0.0031 | tt | extracted core |
 | ones density error of the core alone, 64 clocks (own row) | at most 0.035 | 0.0031 | tt | extracted core |
 | DAC imbalance | at most 2 % | 0.77 % | ff_hot | extracted DAC |
 | DAC imbalance, sigma of 30 samples | at most 1 % | 0.53 % | tt | extracted DAC |
@@ -64,29 +66,35 @@ core) and ff_hot (ff, 85 C, 3.6 V, 1.32 V core).
 | same, ff at -40 C and 3.6 V (own row) | at least 10 ns | 12.9 ns | ff_hot at -40 C | schematic |
 | comparator wrong decisions at +-2 and +-5 mV (own row) | 0 | 0 | every corner | extracted comparator |
 | vdda current at zero input, 3.3 V, 27 C | at most 65 uA | 26.3 uA | tt | extracted core |
+| INL, 41 steps of 4096 clocks, endpoint fit | at most 4 LSB | 1.43 LSB | ss_cold | model |
+| model against transistors at +0.5 uA, 256 clocks | at most 0.01 | 0.0039 | tt, ss_cold | model and extracted core |
+| zero-input offset current at 85 C (stretch, gates nothing) | at most 1 nA | 3.10 nA, missed | tt at 85 C | model |
+| decimator bench, failed checks | 0 | 0 | | RTL and model |
+| decimator outputs unknown after reset, Icarus | 0 | 0 | | RTL |
+| routing violations, stock OpenROAD flow | 0 | 0 | | layout of the logic |
+| setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 438 ns and 0.175 ns | | layout of the logic |
 | drawn core area (own row) | at most 100000 um2 | 61616 um2 | | layout |
 | DRC, LVS and extraction of the five drawn cells | clean, match | clean, match | | layout |
-| INL, 41 steps | at most 4 LSB | not measured, the model is not built | | model |
-| model against transistors at +0.5 uA | at most 0.01 | not measured | | model |
-| zero-input offset current at 85 C (stretch) | at most 1 nA | not measured | | model |
-| decimator bench, reset test, flow and slack | | not built | | |
 
-The figures come from `make test` (the CI's command) made on commit e0a930b:
-`signoff run signoff/mahcurrentadc.toml` gave SIGNOFF OPEN, with every
-failing item in `signoff/pending`, and `signoff run signoff/modulator.toml`
-gave SIGNOFF PASS, the planted DAC layout slip caught by LVS. The whole
-channel converted at every corner: at -1, -0.5, 0, +0.5 and +1 uA it stored
-codes 25, 77, 127, 178 and 230 at tt over 256 clocks, against 25.6, 76.8,
-128, 179.2 and 230.4 for an ideal modulator, and 25, 76, 178 and 229 (at
--1, -0.5, +0.5 and +1 uA) at both ss_cold and ff_hot. That `make test` took
-68 minutes of CPU and 12.5 minutes on 8 cores; `.ci/run` on a clean clone
-of commit 2c7d80a, with the same circuits, took 74 minutes of CPU and 13.3
-minutes, with the same three runs retried. A chain run takes about 4.5
-minutes of CPU, over the plan's 4-minute target, and 2 of the 13 chain runs
-stopped with "timestep too small" once and completed on their retry; both
-stand open in `signoff/pending`.
+The figures come from `.ci/run` on a clean clone of commit 7dd4439 with an
+empty HOME, which ran `make test`. Both `signoff run
+signoff/mahcurrentadc.toml` and `signoff run signoff/modulator.toml` gave
+SIGNOFF PASS: every row of the specification was measured and met, except
+the stretch row offset_current, which is printed and gates nothing. The four
+planted faults were caught: the conveyor amplifier's swapped inputs
+(we_shift), a fifth output unit in the conveyor's positive branch mirror
+(inl through the model, 132 to 138 LSB), a
+DAC unit wired to its dummy's node in the layout (lvs:dac) and sto and rst
+swapped in the decimator (decimator_bench). At tt the whole channel stored
+codes 25, 77, 127, 178 and 230 over 256 clocks at -1, -0.5, 0, +0.5 and
++1 uA, against 25.6, 76.8, 128, 179.2 and 230.4 for an ideal modulator, and
+the model 179 at +0.5 uA from the same start. That run took 98.9 minutes
+of CPU and 18.4 minutes on 8 cores, over the 80 minutes of CPU that CI
+allows itself (chain_cpu in `signoff/pending`).
 
 Rows still open, with their best figures and reasons, are in `signoff/pending`.
+The datasheet (doc/datasheet.rst) gives the same figures by corner, the
+noise estimate and the plots.
 
 ## Blocks
 
@@ -102,6 +110,9 @@ Rows still open, with their best figures and reasons, are in `signoff/pending`.
 | modulator | analog/modulator.spice | vdda vss sum vref phi1 phi1b phi2 phi2b q qb vbn vbp vcn vcp |
 | channel | analog/channel.spice | vdda vddd vss we vref iref clk q |
 | decimator | rtl/decimator.sv | clk rst_n bit_in sto rst code[11:0] valid |
+| frame timer | rtl/frame_timer.sv | clk rst_n sto rst |
+| logic top | rtl/channel_logic.sv | clk rst_n bit_in code[11:0] valid |
+| model | model/*.sv | channel_model: clk restart start_vint start_state iin q |
 
 The IREF pin is the DAC's diode on vbn, so the channel ties its iref pin to
 the modulator's and the conveyor's vbn. Every analog device is an sg13_hv MOS,
@@ -143,16 +154,25 @@ failing item is listed in `signoff/pending`.
 On a fresh machine with the PDK, ngspice, Icarus Verilog, Magic and signoff:
 
 ```
-make convert IIN=0.5u   # one conversion of the whole channel at typical; prints the code
-make test               # what CI runs
-make crossings          # the runs that Runs outside CI records
+make convert IIN=0.5u               # the whole channel on transistors at typical: code of a 256-clock frame
+make convert-model IIN=0.5u CORNER=tt   # the model, its parameters from block runs at CORNER: 12-bit code of a 4096-clock frame
+make test                           # what CI runs
+make crossings                      # the runs that Runs outside CI records
+make plots                          # the datasheet's plots, after make test
+make flow                           # the logic through the stock OpenROAD flow into build/flow
 ```
 
-`make test` builds the decimator for d_cosim and the layouts, runs the
-error-budget tests and the decimator's cosim test, runs `signoff run` on
-`signoff/mahcurrentadc.toml` and `signoff/modulator.toml`, and checks the first
-run's results against the error budget. `.ci/run` installs what is missing,
-calls `make test` and prints `signoff/pending`.
+`make convert` is the transistor-level conversion (schematic conveyor, clock
+generator and level-down, extracted core), about 5 minutes of CPU for 268
+clocks. `make convert-model` runs the model bench at one corner: its block
+runs (about a minute of CPU), the 41-step INL and the offset, and one
+4096-clock conversion at IIN, whose code it prints last.
+
+`make test` builds the logic for d_cosim and the layouts, runs the
+error-budget tests, the model's tests and the decimator's cosim test, runs
+`signoff run` on `signoff/mahcurrentadc.toml` and `signoff/modulator.toml`,
+and checks the first run's results against the error budget. `.ci/run`
+installs what is missing, calls `make test` and prints `signoff/pending`.
 
 The limits in `signoff/mahcurrentadc.limits.toml` are the specification's and
 are never edited here. Project rows of our own (budget shares, the open-pin
@@ -167,5 +187,7 @@ current, INL and supply current. `make budget-check` compares the worst figure
 of each share in `build/signoff/mahcurrentadc/spec/values.csv` with its
 allotment, and fails on a missing file, a missing figure or a value it cannot
 read. The DAC's pulse pair charge q becomes an INL share of 0.4 x 1 MHz x q
-(a tent after the endpoint fit) and an offset share of 0.5 MHz x q. Shares
-that need the behavioural model are printed as not yet measured.
+(a tent after the endpoint fit) and an offset share of 0.5 MHz x q. The
+integrator's and the count's shares are parts of the model's totals (the
+inl and offset_current rows), which the model does not split, so they are
+printed as not yet measured.

@@ -26,7 +26,7 @@ bideal ideal 0 v = 0.5 * (1 + {iin} / 1.25e-6)
 * The trapezoidal method carries the slave latch's flip, 11 to 25 ns after
 * a CLK edge, more often than gear. The decimator's bridges cut trtol to 1,
 * and runs with 2 or 3 stopped more often. run_deck.tcl runs a stopped deck
-* again with a smaller maximum step.
+* again with other maximum steps.
 .option method=trap reltol=1e-3 klu rshunt=1e12
 .control
 save v(dec_code) v(ideal) v(xchannel.xmodulator.vint) v(xchannel.q_analog) v(vdda)

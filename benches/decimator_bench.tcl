@@ -1,16 +1,13 @@
 # Self-checking decimator bench in Verilator, printing failures
 
 source [file join [file dirname [info script]] basics.tcl]
+source [file join [file dirname [info script]] model_run.tcl]
 
 set root [pwd]
 set dir [run_folder]
 
 set sources {}
-foreach file {
-    model/parameters.sv model/conveyor_model.sv model/dac_model.sv
-    model/integrator_model.sv model/comparator_model.sv model/channel_model.sv
-    rtl/decimator.sv benches/decimator_bench.sv
-} {
+foreach file [concat $model_sources rtl/decimator.sv benches/decimator_bench.sv] {
     if {![file exists [file join $root $file]]} {
         fail "$file is missing"
     }

@@ -3,7 +3,8 @@
 * flowing, so the Randles cell needs no settling and 12 clocks let the loop
 * find its cycle.
 
-.param settle_clocks=12 frame_clocks=256
+* The frame's 256 clocks are set where build/channel_logic_256 is built.
+.param settle_clocks=12
 
 * clk timing as the chain drives it
 .param decimator_first_edge=0.5u decimator_period=1u

@@ -1,14 +1,16 @@
 # Compiling and running the channel model in Icarus
 
+# the model's own files, the package first
 set model_sources {
     model/parameters.sv model/conveyor_model.sv model/dac_model.sv
     model/integrator_model.sv model/comparator_model.sv model/channel_model.sv
-    rtl/decimator.sv benches/model_tb.sv
 }
 
 proc compile_model {binary} {
     global root model_sources
-    set sources [lmap source $model_sources {file join $root $source}]
+    set sources [lmap source [concat $model_sources rtl/decimator.sv benches/model_tb.sv] {
+        file join $root $source
+    }]
     if {[catch {exec iverilog -g2012 -o $binary {*}$sources 2>@1} output]} {
         fail "iverilog failed: $output"
     }

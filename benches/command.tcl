@@ -73,3 +73,22 @@ proc run_ngspice {name title body} {
     close $log
     return [list $status $output]
 }
+
+# ngspice run of a deck's title and body; returns its output
+proc run_block {name title body} {
+    global dir
+    lassign [run_ngspice $name $title $body] status output
+    if {$status || [regexp -nocase {error|aborted|too small} $output]} {
+        fail "block run $name failed, see $dir/$name.log"
+    }
+    return $output
+}
+
+# one printed figure as a number
+proc printed {output name block} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)\\s*$" $output -> value]
+            || ![string is double -strict $value]} {
+        fail "block run $block printed no number for $name"
+    }
+    return $value
+}

@@ -6,19 +6,7 @@ source [file join [file dirname [info script]] dac_units.tcl]
 
 lassign [dac_pulse_deck] title body
 
-lassign [run_ngspice dac_pulse $title $body] status output
-if {$status} {
-    puts $output
-    fail "ngspice failed, see $dir/dac_pulse.log"
-}
-if {[regexp -nocase {error|aborted|too small} $output]} {
-    fail "ngspice reported a problem, see $dir/dac_pulse.log"
-}
-
-set figures {charge_p_fc charge_n_fc charge_pair_fc i_plus_ua i_minus_ua}
-foreach figure $figures {
-    if {![regexp -line "^$figure\\s*=\\s*(\\S+)\\s*$" $output -> value]} {
-        fail "no $figure in the ngspice output"
-    }
-    puts "$figure = $value"
+set output [run_block dac_pulse $title $body]
+foreach figure {charge_p_fc charge_n_fc charge_pair_fc i_plus_ua i_minus_ua} {
+    puts "$figure = [printed $output $figure dac_pulse]"
 }

@@ -101,7 +101,7 @@ if first > 5 and wrong = 0
   let comparator_offset = 1.198 + (first - 5.5) * 0.25e-3 - 1.2
   print comparator_offset
 else
-  echo "comparator: no single threshold in the climb (first $&first, wrong $&wrong)"
+  echo "comparator error: no single threshold in the climb (first $&first, wrong $&wrong)"
 end
 print comparator_delay
 .endc

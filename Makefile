@@ -7,7 +7,7 @@ LAYOUT_CELLS := bias integrator comparator dac modulator
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all build layout flow crossings convert convert-model unit-test signoff budget budget-check test plots clean
+.PHONY: all build layout flow crossings balance convert convert-model unit-test signoff budget budget-check test plots clean
 
 all: build
 
@@ -46,6 +46,20 @@ crossings: build
 	-signoff sim $(CONFIG) chain --corner tt --at iin=-0.75u,-0.25u,0.1u,0.25u,0.75u --out build/crossings/chain > build/crossings/chain.log 2>&1
 	tail -n 3 build/crossings/*.log
 
+# Charge-balance densities of the whole channel at full scale and zero, and
+# the DAC's pulse charges with the modulator's wiring at the outer corners,
+# recorded in Runs outside CI
+BALANCE_CORNERS ?= tt,ss_cold
+BALANCE_INPUTS ?= -1u,0,1u
+
+balance: build
+	mkdir -p build/balance
+	signoff sim $(CONFIG) balance --corner $(BALANCE_CORNERS) --at iin=$(BALANCE_INPUTS) \
+		--out build/balance/channel > build/balance/channel.log 2>&1 || { tail -20 build/balance/channel.log; exit 1; }
+	signoff sim $(CONFIG) dac_pulse_wired --corner ss_cold,ff_hot \
+		--out build/balance/wired > build/balance/wired.log 2>&1 || { tail -20 build/balance/wired.log; exit 1; }
+	grep -h "^balance\|^dac_pulse_wired" build/balance/channel.log build/balance/wired.log
+
 # picture of the drawn core for the documents
 doc/core_layout.png: build/layout/modulator/modulator.mag doc/plot_layout.py
 	cd build/layout/modulator && CELL=modulator magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/gds.tcl > gds.log 2>&1
@@ -82,6 +96,8 @@ convert-model: build
 	signoff sim $(CONFIG) model --corner $(CORNER) --at iin=$(IIN)
 
 unit-test: build
+	tclsh tests/device_range_test.tcl
+	tclsh tests/dac_start_test.tcl
 	tclsh tests/budget_test.tcl
 	tclsh tests/model_test.tcl
 	sh tests/decimator_cosim.sh
@@ -104,13 +120,25 @@ test: unit-test signoff budget-check
 # noise estimate at each corner (no row reads it, so signoff run skips it)
 PM_INPUTS := -1u,-300n,-100n,-30n,-10n,-3n,3n,10n,30n,100n,300n,1u
 
-plots:
+# matplotlib and Pillow, which the plots import, in a virtual environment of
+# their own from PyPI
+PLOT_PYTHON := build/plots/venv/bin/python
+
+build/plots/venv/installed:
+	rm -rf build/plots/venv
+	mkdir -p build/plots
+	python3 -m venv build/plots/venv
+	$(PLOT_PYTHON) -m pip install --quiet matplotlib pillow
+	$(PLOT_PYTHON) -c 'import matplotlib, PIL'
+	touch $@
+
+plots: build/plots/venv/installed
 	mkdir -p build/plots
 	signoff sim $(CONFIG) conveyor_ac --corner tt,ss_cold,ff_hot --at iin=$(PM_INPUTS) -j 2 \
 		--out build/plots/conveyor_pm > build/plots/conveyor_pm.log 2>&1 || { tail -20 build/plots/conveyor_pm.log; exit 1; }
 	signoff sim $(CONFIG) conveyor_noise --corner tt,ss_cold,ff_hot -j 2 \
 		--out build/plots/conveyor_noise > build/plots/conveyor_noise.log 2>&1 || { tail -20 build/plots/conveyor_noise.log; exit 1; }
-	python3 doc/plot_results.py --pm-inputs=$(PM_INPUTS)
+	$(PLOT_PYTHON) doc/plot_results.py --pm-inputs=$(PM_INPUTS)
 
 clean:
 	rm -rf build

@@ -25,10 +25,12 @@ xfast_clkb_p clkb_fast clk_hb vdda vdda sg13_hv_pmos w=4u l=0.45u $ as xfast_clk
 * The ramp sources copy them at 11:1, 5.5 uA a ramp. A ramp source's drain swings 3 V at
 * each edge; its gate sits on a local line with its own capacitor, not on vbn or vbp,
 * which carry the DAC's units.
-xloc_pu nloc vbp vdda vdda sg13_hv_pmos w=6u l=20u $ two bias units, 0.5 uA into the local nMOS line
+xloc_pua nloc vbp loc_pu_mid vdda sg13_hv_pmos w=6u l=10u $ two bias units, 0.5 uA into the local nMOS line, drain half
+xloc_pub loc_pu_mid vbp vdda vdda sg13_hv_pmos w=6u l=10u $ source half
 xloc_nd nloc nloc vss vss sg13_hv_nmos w=1u l=2u $ local nMOS diode, as long as its ramp sources so that the 11:1 copy holds
 xloc_nc nloc vss cap_cmim w=12u l=12u $ 225 fF holds nloc through the ramps
-xloc_nu ploc vbn vss vss sg13_hv_nmos w=3u l=20u $ two bias units, 0.5 uA into the local pMOS line
+xloc_nua ploc vbn loc_nu_mid vss sg13_hv_nmos w=3u l=10u $ two bias units, 0.5 uA into the local pMOS line, drain half
+xloc_nub loc_nu_mid vbn vss vss sg13_hv_nmos w=3u l=10u $ source half
 xloc_pd ploc ploc vdda vdda sg13_hv_pmos w=2u l=2u $ local pMOS diode, as long as its ramp sources
 xloc_pc ploc vdda cap_cmim w=12u l=12u $ 225 fF holds ploc through the ramps
 
@@ -37,22 +39,23 @@ xloc_pc ploc vdda cap_cmim w=12u l=12u $ 225 fF holds ploc through the ramps
 * its own capacitor, so the time to a switch threshold is C Vt / I, which follows the
 * threshold (higher when cold) and not the supply or the mobility. A first cut with
 * plain slow devices instead of the ramp sources gave 7.9 ns at ff, -40 C and 3.6 V and
-* 33 ns at ss, 85 C and 2.7 V. Measured at the switch thresholds the gap is now 12.2 to
-* 26.0 ns over the corners and their crossings (clkgen bench, schematic).
+* 33 ns at ss, 85 C and 2.7 V. Measured at the switch thresholds the gap is now 11.8 ns
+* (ff_hot) to 22.9 ns (ss_cold) over the corners and their crossings (clkgen bench,
+* schematic).
 xphi1_n phi1 clk_fast vss vss sg13_hv_nmos w=2u l=0.45u $ fast fall
 xphi1_p phi1 clk_fast phi1_s vdda sg13_hv_pmos w=2u l=0.45u $ switch of the ramp source, wide so that it drops little at 5.5 uA
-xphi1_s phi1_s ploc vdda vdda sg13_hv_pmos w=22u l=2u $ ramp source, 11 times its diode: 5.5 uA
+xphi1_s phi1_s ploc vdda vdda sg13_hv_pmos w=22u l=2u ng=11 $ ramp source, 11 fingers the size of its diode: 5.5 uA
 xphi1_c phi1 vss cap_cmim w=9u l=9u $ 130 fF, outweighs the routing and the comparator gates
 xphi1b_n phi1b clk_h phi1b_s vss sg13_hv_nmos w=1u l=0.45u $ switch of the ramp source, half the pMOS width for the same drop
-xphi1b_s phi1b_s nloc vss vss sg13_hv_nmos w=11u l=2u $ ramp source, 11 times its diode: 5.5 uA
+xphi1b_s phi1b_s nloc vss vss sg13_hv_nmos w=11u l=2u ng=11 $ ramp source, 11 fingers the size of its diode: 5.5 uA
 xphi1b_p phi1b clk_h vdda vdda sg13_hv_pmos w=4u l=0.45u $ fast rise
 xphi1b_c phi1b vss cap_cmim w=9u l=9u $ 130 fF, as phi1, since its ramp source gives the same current
 xphi2_n phi2 clkb_fast vss vss sg13_hv_nmos w=2u l=0.45u $ fast fall
 xphi2_p phi2 clkb_fast phi2_s vdda sg13_hv_pmos w=2u l=0.45u $ as xphi1_p
-xphi2_s phi2_s ploc vdda vdda sg13_hv_pmos w=22u l=2u $ as xphi1_s
+xphi2_s phi2_s ploc vdda vdda sg13_hv_pmos w=22u l=2u ng=11 $ as xphi1_s
 xphi2_c phi2 vss cap_cmim w=9u l=9u $ 130 fF, as phi1
 xphi2b_n phi2b clk_hb phi2b_s vss sg13_hv_nmos w=1u l=0.45u $ as xphi1b_n
-xphi2b_s phi2b_s nloc vss vss sg13_hv_nmos w=11u l=2u $ as xphi1b_s
+xphi2b_s phi2b_s nloc vss vss sg13_hv_nmos w=11u l=2u ng=11 $ as xphi1b_s
 xphi2b_p phi2b clk_hb vdda vdda sg13_hv_pmos w=4u l=0.45u $ fast rise
 xphi2b_c phi2b vss cap_cmim w=9u l=9u $ 130 fF, as phi1b
 

@@ -3,12 +3,13 @@
 * vbp is not used, the tail takes vbn
 
 * Every node that can switch between clock edges carries about 50 fF, and both latches
-* hold through 20u keepers. A decision late in phi1 then spans a few of ngspice's time
-* steps, no Newton iterate runs far past a rail, and no latch loop is fast enough to
-* settle on the wrong side within one 25 ns step.
+* hold through keepers 20 um long, each two 10u devices in series. A decision late in
+* phi1 then spans a few of ngspice's time steps, no Newton iterate runs far past a rail,
+* and no latch loop is fast enough to settle on the wrong side within one 25 ns step.
 
 * preamplifier
-xtail tail vbn vss vss sg13_hv_nmos w=9u l=20u $ 1.5 uA, six vbn units in one device since it need not match
+xtaila tail vbn tail_mid vss sg13_hv_nmos w=9u l=10u $ 1.5 uA, six vbn units in one stack since it need not match
+xtailb tail_mid vbn vss vss sg13_hv_nmos w=9u l=10u
 xin_p pre_p inp tail vss sg13_hv_nmos w=8u l=1.5u $ weak inversion at 0.75 uA, 12 um2 for about 3 mV pair offset sigma
 xin_n pre_n inn tail vss sg13_hv_nmos w=8u l=1.5u $ matches xin_p
 xload_p pre_p pre_p vdda vdda sg13_hv_pmos w=2u l=2u $ diode load
@@ -37,8 +38,10 @@ xmin_p m phi1b sharp vdda sg13_hv_pmos w=0.45u l=0.45u $ minimum switch
 xm_cap m vss cap_cmim w=5.7u l=5.7u $ 50 fF, holds m through the keeper's slow response
 xmi_n mb m vss vss sg13_hv_nmos w=0.45u l=1u $ feeds the keeper only
 xmi_p mb m vdda vdda sg13_hv_pmos w=1u l=1u $ balanced against the nMOS
-xmfb_n m mb vss vss sg13_hv_nmos w=0.45u l=20u $ keeper, loses to xsharp through the switch
-xmfb_p m mb vdda vdda sg13_hv_pmos w=0.45u l=20u $ keeper, loses to xsharp through the switch
+xmfb_na m mb mfb_n_mid vss sg13_hv_nmos w=0.45u l=10u $ keeper, 0.45u/20u in two, loses to xsharp through the switch
+xmfb_nb mfb_n_mid mb vss vss sg13_hv_nmos w=0.45u l=10u
+xmfb_pa m mb mfb_p_mid vdda sg13_hv_pmos w=0.45u l=10u $ keeper, loses to xsharp through the switch
+xmfb_pb mfb_p_mid mb vdda vdda sg13_hv_pmos w=0.45u l=10u
 xmout_n m_out m vss vss sg13_hv_nmos w=0.45u l=1u $ drives the slave, outside the keeper loop so the slave cannot disturb m
 xmout_p m_out m vdda vdda sg13_hv_pmos w=1u l=1u $ balanced against the nMOS
 xmout_cap m_out vss cap_cmim w=5.7u l=5.7u $ 50 fF
@@ -57,8 +60,10 @@ xsb_cap sb vss cap_cmim w=4.4u l=4.4u $ 32 fF, spreads the slave's flip over a f
 xqin_n q_in sb vss vss sg13_hv_nmos w=0.45u l=0.45u $ minimum, adds only a short delay to the q path
 xqin_p q_in sb vdda vdda sg13_hv_pmos w=1u l=0.45u $ balanced against the nMOS
 xqin_cap q_in vss cap_cmim w=4.4u l=4.4u $ 32 fF, as xsb_cap
-xsfb_n s q vss vss sg13_hv_nmos w=0.45u l=20u $ keeper on q, so sb drives the qb stage alone
-xsfb_p s q vdda vdda sg13_hv_pmos w=0.45u l=20u $ keeper, loses to xmout through the switch
+xsfb_na s q sfb_n_mid vss sg13_hv_nmos w=0.45u l=10u $ keeper on q, 0.45u/20u in two, so sb drives the qb stage alone
+xsfb_nb sfb_n_mid q vss vss sg13_hv_nmos w=0.45u l=10u
+xsfb_pa s q sfb_p_mid vdda sg13_hv_pmos w=0.45u l=10u $ keeper, loses to xmout through the switch
+xsfb_pb sfb_p_mid q vdda vdda sg13_hv_pmos w=0.45u l=10u
 
 * outputs
 xq_n q q_in vss vss sg13_hv_nmos w=1.3u l=0.45u $ drives 40 fF of DAC switch gates within 1 ns

@@ -18,7 +18,7 @@ foreach name {code dac_start} {
     }
 }
 set transistors [expr {round([dict get $figures code]) / double($frame)}]
-set start [expr {round([dict get $figures dac_start])}]
+set start [dac_start_state [dict get $figures dac_start]]
 
 # The model starts as the chain does: vint at VREF, the DAC in the state of
 # the operating point, 12 settling clocks before the frame.

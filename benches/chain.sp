@@ -41,7 +41,7 @@ let density_error = abs(density - v(ideal)[0])
 let vint_min = vecmin(v(xchannel.xmodulator.vint))
 let vint_max = vecmax(v(xchannel.xmodulator.vint))
 * the DAC's state at the operating point, where the agreement bench starts the model
-let dac_start = v(xchannel.q_analog)[0] > v(vdda)[0] / 2
+let dac_start = v(xchannel.q_analog)[0] gt v(vdda)[0] / 2
 print code density density_error vint_min vint_max dac_start
 .endc
 .end

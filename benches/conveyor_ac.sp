@@ -25,6 +25,10 @@ vhold_open isum_open 0 1.2
 .nodeset v(xdut.gn)=2.1 v(xdut.gp)=0.5 v(xdut.shift)=1.25
 .nodeset v(xopen.gn)=2.1 v(xopen.gp)=0.5 v(xopen.shift)=1.25
 
+* Sparse slowed down threefold on the stacked conveyor. At ss_cold this bench took
+* 40 s of CPU with Sparse and 12.5 s with KLU, for the same figures.
+.option klu
+
 .param iin = 0
 .control
 * a failed operating point turns silently into a transient start; refuse it

@@ -54,23 +54,35 @@ foreach device xin_ref.nsg13_hv_nmos xin_we.nsg13_hv_nmos
 end
 
 let amplifier_sq = inoise_total_r.xdut.xcgate.r1^2
-foreach device xtail.nsg13_hv_nmos xcasc_ref.nsg13_hv_nmos xcasc_we.nsg13_hv_nmos xcasc_d.nsg13_hv_nmos xcasc_i.nsg13_hv_pmos xload_ref.nsg13_hv_pmos xload_we.nsg13_hv_pmos xlcasc_ref.nsg13_hv_pmos xlcasc_we.nsg13_hv_pmos xlcasc_d.nsg13_hv_pmos xlcasc_i.nsg13_hv_nmos
+foreach device xtaila.nsg13_hv_nmos xtailb.nsg13_hv_nmos xcasc_ref.nsg13_hv_nmos xcasc_we.nsg13_hv_nmos xcasc_da.nsg13_hv_nmos xcasc_db.nsg13_hv_nmos xcasc_ia.nsg13_hv_pmos xcasc_ib.nsg13_hv_pmos
+  let part = "inoise_total_n.xdut.$device "
+  let amplifier_sq = amplifier_sq + part^2
+end
+foreach device xload_ref.nsg13_hv_pmos xload_we.nsg13_hv_pmos xlcasc_ref.nsg13_hv_pmos xlcasc_we.nsg13_hv_pmos xlcasc_d.nsg13_hv_pmos xlcasc_ia.nsg13_hv_nmos xlcasc_ib.nsg13_hv_nmos
   let part = "inoise_total_n.xdut.$device "
   let amplifier_sq = amplifier_sq + part^2
 end
 
 let follower_sq = 0
-foreach device xls_src.nsg13_hv_pmos xls_n.nsg13_hv_nmos xls_p.nsg13_hv_pmos xls_snk.nsg13_hv_nmos xfb_n.nsg13_hv_nmos xfb_p.nsg13_hv_pmos
+foreach device xls_srca.nsg13_hv_pmos xls_srcb.nsg13_hv_pmos xls_n.nsg13_hv_nmos xls_p.nsg13_hv_pmos xls_snka.nsg13_hv_nmos xls_snkb.nsg13_hv_nmos xfb_n.nsg13_hv_nmos xfb_p.nsg13_hv_pmos
   let part = "inoise_total_n.xdut.$device "
   let follower_sq = follower_sq + part^2
 end
 
 let mirror_sq = 0
-foreach device xpm_in1.nsg13_hv_pmos xpm_in2.nsg13_hv_pmos xpm_in3.nsg13_hv_pmos xpm_in4.nsg13_hv_pmos xpm_inc.nsg13_hv_pmos xpm_out1.nsg13_hv_pmos xpm_out2.nsg13_hv_pmos xpm_out3.nsg13_hv_pmos xpm_out4.nsg13_hv_pmos xpm_outc.nsg13_hv_pmos
+foreach device xpm_in1a.nsg13_hv_pmos xpm_in1b.nsg13_hv_pmos xpm_in2a.nsg13_hv_pmos xpm_in2b.nsg13_hv_pmos xpm_in3a.nsg13_hv_pmos xpm_in3b.nsg13_hv_pmos xpm_in4a.nsg13_hv_pmos xpm_in4b.nsg13_hv_pmos xpm_inc.nsg13_hv_pmos
   let part = "inoise_total_n.xdut.$device "
   let mirror_sq = mirror_sq + part^2
 end
-foreach device xnm_in1.nsg13_hv_nmos xnm_in2.nsg13_hv_nmos xnm_in3.nsg13_hv_nmos xnm_in4.nsg13_hv_nmos xnm_inc.nsg13_hv_nmos xnm_out1.nsg13_hv_nmos xnm_out2.nsg13_hv_nmos xnm_out3.nsg13_hv_nmos xnm_out4.nsg13_hv_nmos xnm_outc.nsg13_hv_nmos
+foreach device xpm_out1a.nsg13_hv_pmos xpm_out1b.nsg13_hv_pmos xpm_out2a.nsg13_hv_pmos xpm_out2b.nsg13_hv_pmos xpm_out3a.nsg13_hv_pmos xpm_out3b.nsg13_hv_pmos xpm_out4a.nsg13_hv_pmos xpm_out4b.nsg13_hv_pmos xpm_outc.nsg13_hv_pmos
+  let part = "inoise_total_n.xdut.$device "
+  let mirror_sq = mirror_sq + part^2
+end
+foreach device xnm_in1a.nsg13_hv_nmos xnm_in1b.nsg13_hv_nmos xnm_in2a.nsg13_hv_nmos xnm_in2b.nsg13_hv_nmos xnm_in3a.nsg13_hv_nmos xnm_in3b.nsg13_hv_nmos xnm_in4a.nsg13_hv_nmos xnm_in4b.nsg13_hv_nmos xnm_inc.nsg13_hv_nmos
+  let part = "inoise_total_n.xdut.$device "
+  let mirror_sq = mirror_sq + part^2
+end
+foreach device xnm_out1a.nsg13_hv_nmos xnm_out1b.nsg13_hv_nmos xnm_out2a.nsg13_hv_nmos xnm_out2b.nsg13_hv_nmos xnm_out3a.nsg13_hv_nmos xnm_out3b.nsg13_hv_nmos xnm_out4a.nsg13_hv_nmos xnm_out4b.nsg13_hv_nmos xnm_outc.nsg13_hv_nmos
   let part = "inoise_total_n.xdut.$device "
   let mirror_sq = mirror_sq + part^2
 end

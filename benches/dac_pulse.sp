@@ -5,13 +5,15 @@ DAC net charge per pulse into a held summing node
 
 .option method=gear reltol=1e-4
 .control
-* Each polarity is read from the channel currents of its own five units, the
-* only path from that source into the summing node. Their charge currents
-* cancel over whole periods.
+* Each polarity is read from the channel currents of its own five units, in
+* the halves of their stacks that end on the summing node, the only path from
+* that source into it. Their charge currents cancel over whole periods.
 save i(vsum) v(vdda) v(charge) {saved}
 
-* 1010, eight whole periods after settling
-tran 10n 24u
+* 1010, eight whole periods after settling. The steps are 1 ns because the
+* inner nodes of the stacked units give the channel currents sharp edges,
+* and at 10 ns charge_p came out 0.3 fC high (tt).
+tran 1n 24u
 let supply = v(vdda)[0]
 set held_supply = $&supply
 let into_sum_p = {plus}

@@ -1,26 +1,18 @@
-# The deck benches/dac_pulse.sp reads each polarity from the channel currents
-# of its five source units. An extracted netlist numbers its devices afresh,
-# so the units are found by their nets, in the DAC subcircuit of
-# $SIGNOFF_NETLIST, and their names are written into the deck. Returns the
-# deck's title and body lines.
-proc dac_pulse_deck {} {
-    global netlist
+# The pulse decks read each polarity from the channel currents of its five
+# source units. An extracted netlist numbers its devices afresh, so the units
+# are found by their nets in $SIGNOFF_NETLIST and their names are written
+# into the deck. A unit is a stack of two halves, and the half with one end
+# on the summing node is the one probed.
 
-    # Units of one polarity: model, gate net, and the nets of their channel ends.
-    # The extraction may list drain and source either way round. The model
-    # reports a channel current that does not depend on that order, into the
-    # summing node for the plus units and out of it for the minus units.
-    set polarities {
-        plus  {sg13_hv_pmos vbp sum ps}
-        minus {sg13_hv_nmos vbn sum ns}
-    }
-
-    # device lines of the DAC subcircuit, continuation lines joined
+# Device lines of one subcircuit of the netlist, continuation lines joined,
+# each as a list of its fields
+proc subckt_devices {name} {
+    global netlist env
     set lines {}
     set inside 0
     foreach line [split $netlist \n] {
         set line [string trim $line]
-        if {[regexp -nocase {^\.subckt\s+dac\s} $line]} {
+        if {[regexp -nocase "^\\.subckt\\s+$name\\s" $line]} {
             set inside 1
             continue
         }
@@ -33,34 +25,85 @@ proc dac_pulse_deck {} {
         }
     }
     if {!$inside} {
-        fail "no dac subcircuit in $env(SIGNOFF_NETLIST)"
+        fail "no $name subcircuit in $env(SIGNOFF_NETLIST)"
+    }
+    return [lmap line $lines {regexp -all -inline {\S+} $line}]
+}
+
+# Probes of the five units of each polarity, as a dict plus and minus, in the
+# subcircuit named, whose instance path is prefix. Where that subcircuit
+# holds the DAC as an instance (a schematic), the search goes into it. In a
+# flat extraction the DAC's inner nets carry the instance's name before
+# their own (xdac_ps).
+proc dac_probes {subckt prefix {inner_prefix ""}} {
+    set devices [subckt_devices $subckt]
+    foreach fields $devices {
+        if {[string match -nocase x* [lindex $fields 0]] && [string tolower [lindex $fields end]] eq "dac"} {
+            return [dac_probes dac "$prefix.[string tolower [lindex $fields 0]]"]
+        }
     }
 
+    # Units of one polarity: model, gate net, the summing node at one end of
+    # the stack and the source node at the other. The extraction may list
+    # drain and source either way round. The model reports a channel current
+    # that does not depend on that order, into the summing node for the plus
+    # units and out of it for the minus units.
+    set polarities [list \
+        plus  [list sg13_hv_pmos vbp sum ${inner_prefix}ps] \
+        minus [list sg13_hv_nmos vbn sum ${inner_prefix}ns]]
+
+    set mos [lmap fields $devices {
+        if {[llength $fields] < 6} continue
+        lrange $fields 0 5
+    }]
+    set probes {}
     foreach {polarity spec} $polarities {
-        lassign $spec model gate drain source
-        set terms {}
-        set saved {}
-        foreach line $lines {
-            set fields [regexp -all -inline {\S+} $line]
-            if {[llength $fields] < 6 || [lindex $fields 5] ne $model} continue
-            lassign $fields name d g s
-            if {$g ne $gate} continue
-            if {[lsort [list $d $s]] ne [lsort [list $drain $source]]} continue
-            set probe "@n.xdac.[string tolower $name].n$model\[ids\]"
-            lappend saved $probe
-            lappend terms $probe
-        }
-        if {[llength $terms] != 5} {
-            fail "found [llength $terms] $polarity units in the DAC, expected 5"
-        }
-        set probes($polarity) $saved
-        set sums($polarity) [join $terms " + "]
-    }
+        lassign $spec model gate top source
+        set halves [lmap device $mos {
+            lassign $device name d g s bulk kind
+            if {$kind ne $model || $g ne $gate} continue
+            list $name $d $s
+        }]
+        set found {}
+        foreach half $halves {
+            lassign $half name d s
+            if {$d eq $top && $s ne $top} {
+                set inner $s
+            } elseif {$s eq $top && $d ne $top} {
+                set inner $d
+            } else {
+                continue
+            }
 
-    set lines [expand benches/dac_pulse.sp]
+            # the other end reaches the source node, directly or through the
+            # other half of the stack
+            if {$inner ne $source} {
+                set lower [lmap other $halves {
+                    lassign $other other_name other_d other_s
+                    if {[lsort [list $other_d $other_s]] ne [lsort [list $inner $source]]} continue
+                    lindex $other 0
+                }]
+                if {[llength $lower] != 1} continue
+            }
+            lappend found "@n.$prefix.[string tolower $name].n$model\[ids\]"
+        }
+        if {[llength $found] != 5} {
+            fail "found [llength $found] $polarity units in $subckt, expected 5"
+        }
+        dict set probes $polarity $found
+    }
+    return $probes
+}
+
+# A pulse deck with its unit probes filled in; returns its title and body lines.
+proc dac_pulse_deck {deck subckt prefix {inner_prefix ""}} {
+    set probes [dac_probes $subckt $prefix $inner_prefix]
+    set plus [dict get $probes plus]
+    set minus [dict get $probes minus]
+    set lines [expand $deck]
     set body [lmap line [lrange $lines 1 end] {string map [list \
-        {{saved}} [join [concat $probes(plus) $probes(minus)]] \
-        {{plus}} $sums(plus) \
-        {{minus}} $sums(minus)] $line}]
+        {{saved}} [join [concat $plus $minus]] \
+        {{plus}} [join $plus " + "] \
+        {{minus}} [join $minus " + "]] $line}]
     return [list [lindex $lines 0] $body]
 }

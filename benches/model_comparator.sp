@@ -7,15 +7,23 @@ vddd vddd 0 {vddd}
 
 * bias lines from unit diodes
 ibn vdda vbn 1u
-xbn1 vbn vbn 0 0 sg13_hv_nmos w=1.5u l=20u
-xbn2 vbn vbn 0 0 sg13_hv_nmos w=1.5u l=20u
-xbn3 vbn vbn 0 0 sg13_hv_nmos w=1.5u l=20u
-xbn4 vbn vbn 0 0 sg13_hv_nmos w=1.5u l=20u
+xbn1a vbn vbn bn1_mid 0 sg13_hv_nmos w=1.5u l=10u
+xbn1b bn1_mid vbn 0 0 sg13_hv_nmos w=1.5u l=10u
+xbn2a vbn vbn bn2_mid 0 sg13_hv_nmos w=1.5u l=10u
+xbn2b bn2_mid vbn 0 0 sg13_hv_nmos w=1.5u l=10u
+xbn3a vbn vbn bn3_mid 0 sg13_hv_nmos w=1.5u l=10u
+xbn3b bn3_mid vbn 0 0 sg13_hv_nmos w=1.5u l=10u
+xbn4a vbn vbn bn4_mid 0 sg13_hv_nmos w=1.5u l=10u
+xbn4b bn4_mid vbn 0 0 sg13_hv_nmos w=1.5u l=10u
 ibp vbp 0 1u
-xbp1 vbp vbp vdda vdda sg13_hv_pmos w=3u l=20u
-xbp2 vbp vbp vdda vdda sg13_hv_pmos w=3u l=20u
-xbp3 vbp vbp vdda vdda sg13_hv_pmos w=3u l=20u
-xbp4 vbp vbp vdda vdda sg13_hv_pmos w=3u l=20u
+xbp1a vbp vbp bp1_mid vdda sg13_hv_pmos w=3u l=10u
+xbp1b bp1_mid vbp vdda vdda sg13_hv_pmos w=3u l=10u
+xbp2a vbp vbp bp2_mid vdda sg13_hv_pmos w=3u l=10u
+xbp2b bp2_mid vbp vdda vdda sg13_hv_pmos w=3u l=10u
+xbp3a vbp vbp bp3_mid vdda sg13_hv_pmos w=3u l=10u
+xbp3b bp3_mid vbp vdda vdda sg13_hv_pmos w=3u l=10u
+xbp4a vbp vbp bp4_mid vdda sg13_hv_pmos w=3u l=10u
+xbp4b bp4_mid vbp vdda vdda sg13_hv_pmos w=3u l=10u
 
 * clock and phases, with the channel's routing on each phase
 vclk clk_source 0 pulse(0 {vddd} 1u 2n 2n 498n 1u)

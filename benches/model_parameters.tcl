@@ -46,7 +46,7 @@ proc model_parameters {path} {
     }
 
     # DAC currents and the charge of each polarity's pulse
-    lassign [dac_pulse_deck] title body
+    lassign [dac_pulse_deck benches/dac_pulse.sp dac xdac] title body
     set output [run_block dac_pulse $title $body]
     set plus [expr {1e-6 * [printed $output i_plus_ua dac_pulse]}]
     set minus [expr {1e-6 * [printed $output i_minus_ua dac_pulse]}]

@@ -47,6 +47,15 @@ proc run_model {binary parameters conversions runs} {
     return $results
 }
 
+# The DAC state that the chain printed as dac_start, where the model starts.
+# Anything but exactly 0 or 1 is a fault of the chain deck, not a state.
+proc dac_start_state {printed} {
+    if {![string is double -strict $printed] || ($printed != 0 && $printed != 1)} {
+        fail "dac_start must be 0 or 1, the chain printed $printed"
+    }
+    return [expr {int($printed)}]
+}
+
 # a SPICE number such as 0.5u
 proc spice_number {text} {
     set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3}

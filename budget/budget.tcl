@@ -65,12 +65,12 @@ set terms [subst {
     offset dac        "net charge, negative pulses"  -     dac_charge_n              fC  0.8   -
 
     supply conveyor   -                              8     supply_conveyor           uA  8     1
-    supply integrator "integrator"                   16    -                         -   -     -
-    supply integrator "comparator"                   8     -                         -   -     -
-    supply dac        -                              10.5  -                         -   -     -
-    supply core       "integrator, comparator, DAC"  -     supply_modulator          uA  34.5  1
+    supply integrator "integrator"                   12    -                         -   -     -
+    supply integrator "comparator"                   6     -                         -   -     -
+    supply dac        -                              8     -                         -   -     -
+    supply core       "integrator, comparator, DAC"  -     supply_modulator          uA  26    1
     supply clock      -                              6     supply_clkgen             uA  6     1
-    supply reserve    -                              16.5  -                         -   -     -
+    supply reserve    -                              25    -                         -   -     -
     supply channel    -                              -     supply_current            uA  65    1
 }]
 

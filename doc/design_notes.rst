@@ -473,23 +473,177 @@ Layout slips
   ends. Its via landings on 0.45 um strips are under the metal2 area rule
   (M2.d) and need a pad, ring sides longer than 6 um need contacts (LU.d),
   and a TopVia1 square needs TopMetal1 0.3 um wider than itself (TV1.d).
+- The generator labels the left strip of a multi-finger device D0 and the
+  next S1, but not the right strip of an even number of fingers. The
+  scripts place every strip from D0 and the finger pitch.
+- With its gates joined, the generator runs a metal2 strap along a
+  stacked keeper's gate row, 0.15 um from a via landing on its narrow
+  strip (M2.b). The comparator's stacks take their own via at the end of
+  a thin jog, long enough for the metal2 endcap (M2.c1).
+- The DAC's end dummies, drawn as stacks, left their inner strip off the
+  rail, and LVS counted them as devices. They are drawn with every strip
+  on the rail.
+- In the new integrator the drains of the folding cascodes and of the
+  mirror cascodes above them met one track 0.3 um apart (V1.b). The
+  cascodes are placed so that the two drains' vias coincide.
+- TopMetal1 laid across the gap between Cint's rows of plates came within
+  0.6 um of the MIM (MIM.e, TM1.b). Cint's columns are joined inside the
+  upper row of plates instead.
+- Gate vias on the input pair's bottom row sat 0.07 um from its ring
+  (M1.b). Every gate via now sits 0.07 um inward of its row.
+
+Devices outside the model's range
+---------------------------------
+The header of the kit's hv MOS model card gives its valid range as L 0.45
+to 10 um (nMOS), 0.40 to 10 um (pMOS) and W 0.30 to 10 um. The first
+netlists had 80 devices longer than 10 um (every unit of 1.5u/20u,
+2.25u/15u and 3u/20u, the long keepers and the weak diodes) and 20 wider
+than 10 um in one finger, so their matching, gain and charge rested on an
+extrapolated model. Every long device is now a series stack of separate
+instances of the same width, at most 10 um long each (1.5u/10u and
+2.25u/7.5u halves for the units, three 0.5u/10u for the weak diodes), and
+every wide one has fingers of at most 10 um. Gate areas are unchanged, so
+the mismatch figures stay where they were: the conveyor's offset sigma,
+summed device by device from the model's own deviations, is 1.693 mV
+before and 1.694 mV after. The 30-sample figures move by a few tenths of a
+millivolt or of a percent whenever any netlist changes, because the seeds
+are drawn device by device. ``tests/device_range_test.tcl`` reads every
+netlist and testbench and refuses a device outside the range, and a planted
+netlist of its own.
+
+In the layout a stack is one generator device of two (or three) fingers
+whose shared strip is the stack's inner node. That strip carries less
+junction than two separate devices would, and nothing else touches it.
+
+Inner node of a stacked DAC unit
+--------------------------------
+The design review of the changed DAC held that a series split puts a
+floating diffusion inside every switched unit. Measured with ``dac_pulse``
+and ``dac_runs`` on the schematic at tt, ss_cold and ff_hot: with plain
+stacks the -Iref pulse carried 0.69 to 0.72 fC beyond its share, against
+0.06 to 0.17 fC before, and the spread over runs of 1 to 16 clocks rose to
+0.10 to 0.16 nA. The inner node creeps while its source is off, and the
+lower half's forming channel kicks it at turn-on (to 2.1 V on the nMOS side
+at tt), which delays the upper half. A switch holding the inner node at the
+off level cut every pulse's turn-off tail short and moved each polarity by
+24 to 40 fC (tt), with ideal hold levels too. The node is left alone, and
+xns_off and its dummy are 1 um instead of 2 um wide, so the -Iref tail
+lasts longer and makes up for the later turn-on. The extracted DAC gives
+-0.49, 0.23 and -0.08 fC for the +Iref pulse, the -Iref pulse and the pair,
+and 0.14 nA of run spread (tt).
+
+At 10 ns steps the 1010 run of ``dac_pulse`` read the +Iref pulse 0.3 fC
+high, because the inner nodes give the summed channel currents sharp
+edges; the sum of the two polarities then disagreed with the pair by
+0.44 fC. That run now takes 1 ns steps, and the two agree within 0.1 fC.
+
+Integrator at its output current limit
+--------------------------------------
+At -1 uA and tt the summing node sat flat at +119 mV from VREF for the
+whole +Iref pulse, and vint jumped about 70 mV the wrong way at each edge.
+The OTA could sink or source about 2.4 uA, while full scale needs
+(1 + Cload/Cint) 2.25 uA = 2.7 uA. The comparator then saw a threshold that
+moved with the DAC state, and the whole channel's charge-balance densities
+put both full-scale ends about 3 LSB above the line through the middle.
+
+The tail and each folding sink now carry the same 4.5 uA, so the OTA can
+sink or source the whole tail: ``integrator_swing`` reads 4.43 to 4.51 uA
+on the extraction against the 4.05 uA that 1.5 times full scale needs. A
+first cut with the old 20u/2u pair still sat flat at 97 mV (tt), because
+the pair's gm at balance was 27 uS and not the 55 uS its comment claimed.
+Wider and shorter pairs gave 78 mV (40u/2u), 65 mV (40u/1u) and 58 mV
+(80u/1u), and the 80u/1u pair was kept: the largest excursion is 53.6 to
+76.4 mV over the corners on the extraction, and the loop's margin 79 to 81
+degrees (schematic). The integrator draws 10.1 uA instead of 6.8 uA.
+
+The excursion bench first read the minus state's window across the tail of
+the plus excursion after each edge, and now reads each state in its own
+direction. Its current-limit sweep first drove the summing node 0.3 V and
+then 0.5 V past VREF, where the current was either still growing or the
+sweep ran past vint's range; it now drives 0.4 V past VREF and refuses a
+figure unless the current is flat within 2 % over the last 0.1 V.
+
+Conveyor AC bench time
+----------------------
+After the restack ``conveyor_ac`` took 40 s of CPU at ss_cold instead of
+12 s, nearly all of it in the sparse solver's factoring. With ``klu`` it is
+back to 12.5 s with the same figures. The noise bench keeps the default
+solver, because KLU breaks ``.noise``.
+
+Q edges beside the bias lines
+-----------------------------
+The modulator's channel ran q and qb beside vtn, vtp and the summing node,
+and the extraction gave 10.5 fF from q to vtp, 1.4 fF from qb to sum and
+1.7 fF from phi1 to vref. Each q edge then put about 35 fC onto the
+integrator's tail line, and from there through vtn onto vbp. A vss track now
+runs between the bias lines and the switching tracks and another between q
+and qb, and vss verticals stand between qb and sum and between vref and
+phi1 in the gaps. The same extraction gives 0.09 fF, 0.11 fF and 0.002 fF.
+The DAC cell had its q and qb trunks side by side in two channels, against
+its own comment; a vss trunk now runs between them.
+
+Initial conditions ignored on the extracted core
+------------------------------------------------
+The chain, core and supply decks set ``v(...vint)`` to VREF with ``.ic``.
+On the extracted modulator vint had no name, and ngspice dropped the
+condition with a warning, so the core started from its operating point
+with vint at a rail. The modulator's top cell now labels vint, vtn and vtp,
+and the extraction keeps their names.
+
+Q stretched by the comparator's slave
+-------------------------------------
+``dac_pulse`` drives Q and Qb from ideal sources with equal edges. A bench
+that runs the DAC inside the modulator, with Q from the comparator
+(``dac_pulse_wired``), found each +Iref pulse 8.5 fC long and each -Iref
+pulse 7.4 fC short on the extraction at tt, a pair charge of 15.9 fC
+against 0.9 fC. Q stays high 6.1 ns longer than a clock: after the falling
+CLK edge the slave node s falls 28.8 ns later but rises 34.8 ns later
+(schematic, tt), because it rises through the pMOS of the slave switch and
+falls through the nMOS, and the switch's gates ramp, so each side turns on
+at its own threshold. The modulator's wiring adds only about 0.4 fC to the
+15.5 fC that the stretch itself gives. In a first-order loop every pair
+leaves that charge, so the predicted tent after the endpoint fit is
+0.4 x 1 MHz x 15.9 fC, about 10 LSB at zero input.
+
+The stretch is 5.3, 7.4 and 3.9 ns at tt, ss_cold and ff_hot on the
+schematic. Resizing the slave's drive (each a throwaway copy of the
+modulator run at three corners):
+
+==========================================================  =====================
+change                                                      stretch, tt / ss_cold
+                                                            / ff_hot
+==========================================================  =====================
+xmout_p 2u (was 1u)                                         3.1 ns at tt
+pMOS keeper of s 1.2u wide (was 0.45u)                      3.3 ns at tt
+both, xmout_p 3u                                            0.3 / 2.7 / -1.0 ns
+both, xmout_p 3u, xsa_p 3.5u                                -0.7 / 1.7 / -2.0 ns
+both, xmout_p 2u, xsa_p 4u                                  -0.8 / 1.7 / -2.0 ns
+both, xmout_p 1.3u/0.45u                                    0.3 / 2.9 / -1.2 ns
+==========================================================  =====================
+
+The spread between ss_cold and ff_hot stays near 3.7 ns whatever the sizes,
+because it follows the ratio of the nMOS and pMOS thresholds, while 0.9 fC
+allows 0.36 ns. No resizing was kept, since none meets that and each moved
+the comparator's drawn rows. A DAC drive whose edges both come from one
+sharp clock edge is needed, and stands in ``signoff/pending``.
 
 Unit maps of the drawn core
 ---------------------------
 The DAC's units stand in two columns, read here from the bottom. Each unit
-is its own device with its own ring, the same way round, and every column
-ends in a dummy (X) with all four terminals on its rail.
+is one stacked device of two fingers with its own ring, the same way round,
+and every column ends in a dummy (X) with all its strips, gate and ring on
+its rail.
 
-nMOS column on vbn (1.5u/20u units): R is the IREF diode (4), C the copy
-that feeds the pMOS diode (4), N the source (5) and E its antiphase dummy
-(5).
+nMOS column on vbn (units of two 1.5u/10u halves): R is the IREF diode
+(4), C the copy that feeds the pMOS diode (4), N the source (5) and E its
+antiphase dummy (5).
 
 ::
 
     X  N R E C  N R E C  N E  C E R N  C E R N  X
 
-pMOS column on vbp (2.25u/15u units): P is the diode (4), S the source (5)
-and F its antiphase dummy (5).
+pMOS column on vbp (units of two 2.25u/7.5u halves): P is the diode (4), S
+the source (5) and F its antiphase dummy (5).
 
 ::
 
@@ -502,8 +656,10 @@ each source and its dummy centre half a unit pitch (2.1 um for nMOS, 2.8 um
 for pMOS) either side of the diodes. A gradient along a column moves a
 diode and its source alike.
 
-The integrator's input pair is one device of ten 5 um fingers in one n-well
-on tail, ordered d A A B B B B A A d (A on vref, B on sum, d dummies on
-tail). The comparator's input pair is two halves each, A B B A, with the
-loads and cross pair as mirror pairs above it. The bias network's 3 um pMOS
-fingers of xtp_d and xtn_in alternate in a common centroid over two rows.
+The integrator's input pair is one device of eighteen 10u/1u fingers in one
+n-well on tail, ordered d A A B B B B A A A A B B B B A A d (A on vref, B on
+sum, d dummies on tail), so that both halves centre on its middle. Its
+tail and sinks are rows of stacked units sharing their end strips. The
+comparator's input pair is two halves each, A B B A, with the loads and
+cross pair as mirror pairs above it. The bias network's 3 um pMOS units of
+xtp_d and xtn_in alternate in a common centroid over two rows.

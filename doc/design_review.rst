@@ -8,8 +8,10 @@ the fix and the test or run that covers it. A finding whose covering part is
 not built yet says so, and the part stands in ``signoff/pending``. A second
 reading of the same architecture added findings 9 and 10, and a reading of
 the schematic channel after its first whole sign-off run added findings 11
-to 18, and the runs at the crossings of the ranges added finding 19. The DAC's switching scheme changed after that reading, and its own
-review follows the first table.
+to 18, and the runs at the crossings of the ranges added finding 19. The
+DAC's switching scheme changed after that reading, and its own review
+follows the first table. The reading of the drawn core and of the models
+behind it comes last.
 
 .. list-table::
    :header-rows: 1
@@ -232,11 +234,10 @@ cards and ran no simulation.
        0.45 to 10 um range that the PDK gives for its sg13_hv model, so
        their output conductance and temperature behaviour are extrapolated.
      - medium
-     - Not taken: two series devices would put a floating diffusion inside
-       every switched unit, the node that the cascodes were removed to
-       avoid. The same lengths are used in the conveyor, bias, integrator
-       and comparator. It stands in ``signoff/pending`` (``model_range``).
-     - none yet
+     - First not taken, because two series devices put a floating
+       diffusion inside every switched unit. Closed by the restack in the
+       next review (R1, R2).
+     - ``tests/device_range_test.tcl``; ``dac_pulse`` and ``dac_runs``
    * - D3
      - An estimate from the PDK's mismatch parameters puts the imbalance
        sigma near 1 % at -40 C, while only 27 C is run.
@@ -249,7 +250,7 @@ cards and ran no simulation.
        plan gave it.
      - low
      - None needed: the budget's share for the DAC and bias together is
-       10.5 uA, and ``dac_dc`` measures 6.5 uA for both.
+       8 uA, and ``dac_dc`` measures 6.5 uA for both.
      - ``supply_modulator`` row
    * - D5
      - The plan listed both iref and vbn as ports of the modulator, which
@@ -264,3 +265,107 @@ The reader found sound, by hand: the headroom at 2.7 V and -40 C and at
 each edge moves and where it goes, the effect of q and qb skew and slow
 edges (under 0.25 fC a ns), the start-up order, which has no loop, and the
 run-length allowance of 0.42 nA.
+
+Review of the drawn core and the model range
+--------------------------------------------
+
+The drawn core, the models behind it and the whole channel's transistor
+runs were read again after the first sign-off with the model. Each
+finding below was then measured, and the column "covered by" names the
+test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - 80 of 172 MOS devices were longer than 10 um and 20 wider than
+       10 um in one finger, outside the valid range in the header of the
+       kit's PSP model card. Every matching, gain and charge figure of the
+       DAC, the bias lines, the conveyor's mirrors and the comparator's
+       keepers rested on an extrapolated model.
+     - high
+     - Every long device is a series stack of separate instances of at
+       most 10 um, every wide one has fingers of at most 10 um, and every
+       matched device keeps its gate area. The drawn stacks are fingers
+       of one device around a shared inner strip.
+     - ``tests/device_range_test.tcl`` in CI, with a planted netlist that
+       it must refuse
+   * - R2
+     - The inner node of a stacked, source-switched DAC unit floats while
+       the source is off. Plain stacks moved the -Iref pulse by 0.6 fC and
+       raised the run spread to 0.16 nA; a switch that held the node moved
+       each polarity by 24 to 40 fC.
+     - medium
+     - The node is left alone, and a weaker off switch on the nMOS side
+       (1 um instead of 2 um) lengthens the -Iref tail to match the later
+       turn-on (design notes, Inner node of a stacked DAC unit).
+     - ``dac_pulse`` and ``dac_runs`` rows on the extracted DAC
+   * - R3
+     - The comparator's 0.45u/20u keepers set the latch margins from a
+       model outside its range, and nothing cancels that error.
+     - medium
+     - Restacked as two 0.45u/10u halves; one keeper against its two
+       halves differs by 1 to 3 % in current.
+     - ``comparator_errors`` at every corner on the extracted comparator
+   * - R4
+     - The integrator's OTA could deliver about 2.4 uA where full scale
+       needs 2.7 uA, so the summing node sat flat at +119 mV for a whole
+       +Iref pulse at -1 uA, and the comparator's threshold moved with the
+       DAC state.
+     - high
+     - Tail and sinks at 4.5 uA each, a wider and shorter input pair; the
+       OTA delivers 4.43 to 4.51 uA and the excursion is at most 76 mV.
+     - project rows ``integrator_sink``, ``integrator_source``,
+       ``integrator_excursion_plus`` and ``integrator_excursion_minus``
+       (``integrator_swing``, every corner)
+   * - R5
+     - The modulator's channel ran q and qb beside the bias lines and the
+       summing node (10.5 fF from q to vtp), so each Q edge put about
+       35 fC on the integrator's tail line and from there on vbp, and
+       ``dac_pulse``, which holds the DAC and the bias alone, cannot see
+       it.
+     - medium
+     - vss tracks between the switching tracks and the bias lines, between
+       q and qb and between qb and sum; 0.09 fF from q to vtp on the new
+       extraction. A bench runs the DAC inside the extracted modulator.
+     - ``dac_pulse_wired`` with rows ``dac_charge_p_wired``,
+       ``dac_charge_n_wired`` and ``dac_charge_pair_wired`` (tt), and its
+       other corners in Runs outside CI
+   * - R6
+     - Found by ``dac_pulse_wired``: the comparator holds Q high about
+       6 ns longer than a clock, because its slave node rises through the
+       pMOS of a switch whose gates ramp and falls through the nMOS. Every
+       pulse pair then leaves about 16 fC, against 0.9 fC, a predicted tent
+       of about 10 LSB of 12 bits that neither the DAC bench nor the model
+       sees.
+     - high
+     - Not mended: resizing the slave's drive brings the worst corner from
+       9 ns to about 2 ns but not to the 0.36 ns that 0.9 fC allows, since
+       the spread over corners follows the nMOS and pMOS thresholds. The
+       DAC needs a drive whose edges both come from one clock edge. It
+       stands in ``signoff/pending``.
+     - project row ``comparator_stretch`` (tt); ``make balance`` in Runs
+       outside CI
+   * - R7
+     - ``benches/chain.sp`` compared with ``>``, which in ngspice's control
+       language redirects output: the run left a file named ``v(vdda)[0]``
+       and dac_start was a raw voltage, right only while Q started low.
+     - low
+     - The deck compares with ``gt``, and the agreement bench refuses a
+       start state other than exactly 0 or 1.
+     - ``tests/dac_start_test.tcl``, which runs the deck's own line with Q
+       near vdda and near vss
+   * - R8
+     - ``make plots`` imports matplotlib and Pillow, which nothing
+       installed, so on a fresh machine it stopped at the import.
+     - low
+     - The Makefile installs both into a virtual environment of its own
+       under build/ before it plots.
+     - ``make plots`` on a machine without them
+

@@ -36,23 +36,28 @@ proc ringSpan {l nf} {expr {1.02 + $nf * ($l + 0.38)}}
 set rail 2.0
 set height [expr {$rowY(A) + $plate + 2.3}]
 set left [expr {$capLeft + 0.6}]
-set right [expr {$left + [ringSpan 20 4]}]
+set right [expr {$left + [ringSpan 10 8]}]
 set width [expr {$right + 2.0}]
 
 # device rows from the bottom: name, generator, w, l, nf, aligned side
 set rows {
-    N3 {{xtp_in sg13_hv_nmos 1.5 20 4 left}}
-    N2 {{xtn_d sg13_hv_nmos 1.5 20 4 left}}
-    N1 {{xcp_in sg13_hv_nmos 1.5 20 1 left} {xcn_d sg13_hv_nmos 0.5 30 1 right}}
-    P3 {{xcn_in sg13_hv_pmos 3 20 1 left} {xcp_d sg13_hv_pmos 0.5 30 1 right}}
-    P2 {{xtp_xtn_b sg13_hv_pmos 3 20 4 left}}
-    P1 {{xtp_xtn_a sg13_hv_pmos 3 20 4 left}}
+    N3 {{xtp_in sg13_hv_nmos 1.5 10 8 left}}
+    N2 {{xtn_d sg13_hv_nmos 1.5 10 8 left}}
+    N1 {{xcp_in sg13_hv_nmos 1.5 10 2 left} {xcn_d sg13_hv_nmos 0.5 10 3 right}}
+    P3 {{xcn_in sg13_hv_pmos 3 10 2 left} {xcp_d sg13_hv_pmos 0.5 10 3 right}}
+    P2 {{xtp_xtn_b sg13_hv_pmos 3 10 8 left}}
+    P1 {{xtp_xtn_a sg13_hv_pmos 3 10 8 left}}
 }
-# xtp_in and xtn_d are four 1.5u fingers each (nf 4). xtp_d and xtn_in are
-# four 3u fingers each, shared out over P1 and P2 in a common centroid:
+# Every unit is a stack of two 10 um fingers, or three for the weak diodes,
+# drawn as neighbouring fingers of one device so that the stack's inner node
+# is a diffusion strip shared by its two gates. Eight fingers hold four
+# units, as end, inner, end, inner, end ... so that the units share their
+# end strips, and the inner strips of one device are joined on metal3.
+# xtp_in and xtn_d are four 1.5u units each. xtp_d and xtn_in are four 3u
+# units each, shared out over P1 and P2 in a common centroid:
 #   P1  tp tn tn tp
 #   P2  tn tp tp tn
-# so that their fingers match xcn_in, the single 3u unit below them.
+# so that their units match xcn_in, the single 3u unit below them.
 foreach {row devices} $rows {
     set half($row) 0
     foreach device $devices {
@@ -138,51 +143,104 @@ proc reach {channel net x} {
     }
 }
 
-# Four fingers: the top gate contacts are strapped on metal1, sources tie
-# to the bottom of the ring and drains drop into the channel below.
+# Strip k of a device, counted from the left. The generator labels the
+# leftmost strip D0 and the next S1 but not every strip, so the rest follow
+# from their pitch.
+proc strip {instance k} {
+    lassign [pin $instance D0] x0 y
+    lassign [pin $instance S1] x1
+    return [list [expr {$x0 + $k * ($x1 - $x0)}] $y]
+}
+
+# the top gate contacts of every finger strapped on metal1
+proc gates {instance nf} {
+    lassign [pin $instance G0] gateLeft gateY
+    lassign [pin $instance G[expr {$nf - 1}]] gateRight
+    rect metal1 $gateLeft [expr {$gateY - 0.08}] $gateRight [expr {$gateY + 0.08}]
+}
+
+# Inner strips of one net joined by a metal3 bar at a height inside the
+# strips; returns the bar's ends.
+proc inner {instance strips offset {left {}} {right {}}} {
+    set xs {}
+    foreach k $strips {
+        lassign [strip $instance $k] x y
+        via 2 $x [expr {$y + $offset}]
+        lappend xs $x
+    }
+    if {$left ne ""} {lappend xs $left}
+    if {$right ne ""} {lappend xs $right}
+    set low [tcl::mathfunc::min {*}$xs]
+    set high [tcl::mathfunc::max {*}$xs]
+    set y [expr {$y + $offset}]
+    rect metal3 [expr {$low - 0.15}] [expr {$y - 0.15}] [expr {$high + 0.15}] [expr {$y + 0.15}]
+    return [list $low $high $y]
+}
+
+# Eight fingers, four stacked units: the ends at strips 2 and 6 tie to the
+# bottom of the ring, the ends at 0, 4 and 8 drop into the channel below.
 proc fingers {instance below drains above gate} {
     global trackY
-    lassign [pin $instance D0] x0 y
-    lassign [pin $instance D2] x2
+    lassign [strip $instance 0] x y
     set ringY [lindex [pin $instance B] 1]
-    set pitch [expr {($x2 - $x0) / 2.0}]
-    lassign [pin $instance G0] gateLeft gateY
-    lassign [pin $instance G3] gateRight
-    rect metal1 $gateLeft [expr {$gateY - 0.08}] $gateRight [expr {$gateY + 0.08}]
-    foreach k {1 3} {tie [expr {$x0 + $k * $pitch}] $y $ringY}
-    foreach k {0 2 4} net $drains {
-        reach $below $net [drop [expr {$x0 + $k * $pitch}] $y $trackY($below,$net)]
+    gates $instance 8
+    foreach k {2 6} {tie [lindex [strip $instance $k] 0] $y $ringY}
+    foreach k {0 4 8} net $drains {
+        reach $below $net [drop [lindex [strip $instance $k] 0] $y $trackY($below,$net)]
     }
     reach $above $gate [riser $instance G0 $trackY($above,$gate)]
 }
 
-proc single {instance below drain above gate} {
+# One stacked unit of nf fingers: its left end drops into the channel below,
+# its right end ties to the ring.
+proc single {instance nf below drain above gate} {
     global trackY
-    lassign [pin $instance D] x y
-    lassign [pin $instance S] source
+    lassign [strip $instance 0] x y
+    set source [lindex [strip $instance $nf] 0]
     set ringY [lindex [pin $instance B] 1]
+    gates $instance $nf
+    # the vias on a narrow device's inner strips need landings for the metal2 area
+    for {set k 1} {$k < $nf} {incr k} {
+        square metal2 [lindex [strip $instance $k] 0] $y 0.4
+    }
     tie $source $y $ringY
     reach $below $drain [drop $x $y $trackY($below,$drain)]
-    reach $above $gate [riser $instance G $trackY($above,$gate)]
+    reach $above $gate [riser $instance G0 $trackY($above,$gate)]
 }
 
 fingers xtp_xtn_a 5 {vtp vtn vtp} 6 vtp
 fingers xtp_xtn_b 4 {vtn vtp vtn} 5 vtp
-single xcn_in 3 vcn 4 vtp
-single xcp_d 3 vcp 4 vcp
-single xcp_in 2 vcp 3 vtn
-single xcn_d 2 vcn 3 vcn
+single xcn_in 2 3 vcn 4 vtp
+single xcp_d 3 3 vcp 4 vcp
+single xcp_in 2 2 vcp 3 vtn
+single xcn_d 3 2 vcn 3 vcn
 fingers xtn_d 1 {vtn vtn vtn} 2 vtn
 fingers xtp_in 0 {vtp vtp vtp} 1 vbn
 
+# Inner nodes. The nMOS rows join all four inner strips. In the pMOS rows the
+# inner strips of xtp_d (strips 1 and 7 of P1, 3 and 5 of P2) run to a lane
+# left of the strips and those of xtn_in to one on the right, and the lanes
+# join the two rows.
+foreach instance {xtp_in xtn_d} {
+    inner $instance {1 3 5 7} 0.3
+}
+set laneLeft [expr {[lindex [strip xtp_xtn_a 0] 0] - 0.7}]
+set laneRight [expr {[lindex [strip xtp_xtn_a 8] 0] + 0.7}]
+set tpA [inner xtp_xtn_a {1 7} 0.5 $laneLeft]
+set tnA [inner xtp_xtn_a {3 5} -0.5 {} $laneRight]
+set tpB [inner xtp_xtn_b {3 5} 0.5 $laneLeft]
+set tnB [inner xtp_xtn_b {1 7} -0.5 {} $laneRight]
+rect metal3 [expr {$laneLeft - 0.15}] [lindex $tpB 2] [expr {$laneLeft + 0.15}] [lindex $tpA 2]
+rect metal3 [expr {$laneRight - 0.15}] [lindex $tnB 2] [expr {$laneRight + 0.15}] [lindex $tnA 2]
+
 # ring ties and the shared n-well
-proc bridge {leftInstance rightInstance} {
-    lassign [pin $leftInstance S] leftX y
-    lassign [pin $rightInstance D] rightX
+proc bridge {leftInstance leftFingers rightInstance} {
+    lassign [strip $leftInstance $leftFingers] leftX y
+    lassign [strip $rightInstance 0] rightX
     rect metal1 [expr {$leftX + 0.51}] [expr {$y - 0.15}] [expr {$rightX - 0.51}] [expr {$y + 0.15}]
 }
-bridge xcn_in xcp_d
-bridge xcp_in xcn_d
+bridge xcn_in 2 xcp_d
+bridge xcp_in 2 xcn_d
 rect nwell [expr {$left - 0.77}] [expr {$center(P3) - $half(P3) - 0.77}] \
     [expr {$right + 0.77}] [expr {$center(P1) + $half(P1) + 0.77}]
 

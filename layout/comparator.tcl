@@ -34,23 +34,37 @@ proc term {name t} {
 }
 
 # device rows
-# Ring centre lines of the kit's generator: width l+1.4, height w+1.18, gate
-# contacts 0.37 um inside the ring at both ends. Rows line up on their channel
-# side and every ring reaches its rail through a strap. A source named in the
-# table is tied to its own ring, so that strip gets no via. The 20 um keepers
-# keep a fifth of their gate contacts: full-length ones put about 7 fF more on
-# q and mb per device.
+# Ring centre lines of the kit's generator: width nf (l+0.38) + 1.02, height
+# w+1.18, gate contacts 0.37 um inside the ring at both ends. Rows line up on
+# their channel side and every ring reaches its rail through a strap. A source
+# named in the table is tied to its own ring, so that strip gets no via.
+# A series stack is one device of two fingers whose gates are joined: its two
+# outer strips are the stack's ends and the shared middle strip is its inner
+# node, which nothing else touches. The keepers keep a fifth of their gate
+# contacts: full-length ones put about 7 fF more on q and mb per device.
 proc row {type gate edge rail x devices} {
     global dev gap
     foreach d $devices {
         lassign $d name w l tie options
-        set dx [expr {$l + 1.4}]
+        set nf [expr {[dict exists $options nf] ? [dict get $options nf] : 1}]
+        set dx [expr {$nf * ($l + 0.38) + 1.02}]
         set dy [expr {$w + 1.18}]
         set y [expr {$gate eq "up" ? $edge - $dy : $edge}]
         set vias [dict get {L {viadrn 0} R {viasrc 0} {} {}} $tie]
+        set joined {}
+        if {$nf > 1} {
+            set vias {viasrc 0 viadrn 0}
+            set joined {conn_gates 1}
+        }
         area $x $y $x $y
-        magic::gencell sg13g2::$type $name w $w l $l nf 1 m 1 guard 1 {*}$vias {*}$options
-        set dev($name) [list $x $y $dx $dy $w $gate]
+        magic::gencell sg13g2::$type $name w $w l $l m 1 guard 1 {*}$vias {*}$options nf $nf {*}$joined
+        set dev($name) [list $x $y $dx $dy $w $gate $l $nf]
+        # a stack's inner strip carries only its contacts, short of the metal1 area
+        if {$nf > 1} {
+            lassign [term $name S1] mx my
+            set half [expr {max(0.16, $w / 2.0 - 0.2)}]
+            rect metal1 [expr {$mx - 0.16}] [expr {$my - $half}] [expr {$mx + 0.16}] [expr {$my + $half}]
+        }
         if {$tie ne ""} {tab $name $tie}
         set middle [expr {$x + $dx / 2.0}]
         set ring [expr {$rail < $y + $dy / 2.0 ? $y : $y + $dy}]
@@ -77,8 +91,27 @@ proc row_height {devices} {
 proc row_width {devices} {
     global gap
     set x [expr {-$gap}]
-    foreach d $devices {set x [expr {$x + [lindex $d 2] + 1.4 + $gap}]}
+    foreach d $devices {
+        set options [lindex $d 4]
+        set nf [expr {[dict exists $options nf] ? [dict get $options nf] : 1}]
+        set x [expr {$x + $nf * ([lindex $d 2] + 0.38) + 1.02 + $gap}]
+    }
     return $x
+}
+
+# Left (L) or right (R) outer strip of a device. The generator labels a
+# stack's left strip D0 and its middle strip S1 but not its right strip,
+# which mirrors D0 about the middle.
+proc strip {name side} {
+    global dev
+    set nf [lindex $dev($name) 7]
+    if {$nf == 1} {
+        return [term $name [expr {$side eq "L" ? "D" : "S"}]]
+    }
+    lassign [term $name D0] lx ly
+    if {$side eq "L"} {return [list $lx $ly]}
+    lassign [term $name S1] mx
+    return [list [expr {2.0 * $mx - $lx}] $ly]
 }
 
 proc right {name} {
@@ -97,7 +130,7 @@ proc middle {name} {
 proc tab {name side} {
     global dev
     lassign $dev($name) x y dx dy w
-    lassign [term $name [expr {$side eq "L" ? "D" : "S"}]] lx ly
+    lassign [strip $name $side] lx ly
     set ring [expr {$side eq "L" ? $x : $x + $dx}]
     set half [expr {max(0.15, $w / 2.0 - 0.2)}]
     rect metal1 $ring [expr {$ly - $half}] $lx [expr {$ly + $half}]
@@ -110,16 +143,28 @@ proc start {pin} {
     global dev
     lassign $pin kind name at
     if {$kind in {V X}} {return [list $name $at]}
-    lassign $dev($name) x y dx dy w gate
+    lassign $dev($name) x y dx dy w gate l
     if {$kind eq "G"} {
-        set gx [expr {$at eq "" ? $x + $dx / 2.0 : $x + $at}]
+        # middle of the first finger's gate
+        set gx [expr {$at eq "" ? $x + 0.7 + $l / 2.0 : $x + $at}]
         return [list $gx [expr {$gate eq "up" ? $y + $dy - 0.37 : $y + 0.37}]]
     }
-    lassign [term $name [expr {$kind eq "L" ? "D" : "S"}]] lx ly
+    lassign [strip $name $kind] lx ly
     set ring [expr {$kind eq "L" ? $x : $x + $dx}]
     set shift [expr {max(0.0, $w / 2.0 - 0.25)}]
     set jy [expr {$gate eq "up" ? $ly + $shift : $ly - $shift}]
-    rect metal2 [expr {min($ring, $lx) - 0.1}] [expr {$jy - 0.1}] [expr {max($ring, $lx) + 0.1}] [expr {$jy + 0.1}]
+    # The generator puts no via on a stack's strips, so ours sits at the end
+    # of the jog, with metal1 for the area. The jog stays thin because the
+    # stack's gate strap runs on metal2 close above the strip.
+    set end 0.1
+    if {[lindex $dev($name) 7] > 1} {
+        via via1 $lx $jy
+        via metal1 $lx $jy 0.16
+        set end 0.16
+    }
+    set outer [expr {$kind eq "L" ? $ring - 0.1 : $lx - $end}]
+    set inner [expr {$kind eq "L" ? $lx + $end : $ring + 0.1}]
+    rect metal2 $outer [expr {$jy - 0.1}] $inner [expr {$jy + 0.1}]
     return [list $ring $jy]
 }
 
@@ -181,25 +226,25 @@ proc cap {name w x y ix side} {
 
 # rows and channels, bottom up
 set n3 {
-    {xsfb_n 0.45 20 L {polycov 20 viagate 20}} {xsa_n 1 0.45} {xsb_n 0.45 0.45 R}
+    {xsfb_n 0.45 10 L {polycov 20 viagate 20 nf 2}} {xsa_n 1 0.45} {xsb_n 0.45 0.45 R}
     {xqin_n 0.45 0.45 R} {xq_n 1.3 0.45 R} {xqb_n 1.3 0.45 R}
 }
 set p3 {
-    {xsfb_p 0.45 20 L {polycov 20 viagate 20}} {xsa_p 2.5 0.45} {xsb_p 1 0.45 R}
+    {xsfb_p 0.45 10 L {polycov 20 viagate 20 nf 2}} {xsa_p 2.5 0.45} {xsb_p 1 0.45 R}
     {xqin_p 1 0.45 R} {xq_p 2.5 0.45 R} {xqb_p 2.5 0.45 R}
 }
 set p2 {
-    {xmfb_p 0.45 20 L {polycov 20 viagate 20}} {xmout_p 1 1 R} {xmi_p 1 1 R}
+    {xmfb_p 0.45 10 L {polycov 20 viagate 20 nf 2}} {xmout_p 1 1 R} {xmi_p 1 1 R}
     {xmin_p 0.45 0.45} {xsharp_p 1 1 R} {xdec_p 1 2 R}
 }
 set n2 {
-    {xmfb_n 0.45 20 L {polycov 20 viagate 20}} {xmout_n 0.45 1 R} {xmi_n 0.45 1 R}
+    {xmfb_n 0.45 10 L {polycov 20 viagate 20 nf 2}} {xmout_n 0.45 1 R} {xmi_n 0.45 1 R}
     {xmin_n 0.45 0.45} {xsharp_n 0.45 1 R} {xdec_n 0.45 2 R}
 }
 # Each input device is split into two 4 um halves, drawn in one orientation
 # as A B B A. The halves are parallel and merge in LVS.
 set n1 {
-    {xtail 9 20 L} {xin_p_a 4 1.5} {xin_n_a 4 1.5} {xin_n_b 4 1.5} {xin_p_b 4 1.5}
+    {xtail 9 10 L {nf 2}} {xin_p_a 4 1.5} {xin_n_a 4 1.5} {xin_n_b 4 1.5} {xin_p_b 4 1.5}
     {xmirror_d 1 2 R} {xmirror_o 1 2 R}
 }
 set p1 {

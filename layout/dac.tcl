@@ -9,12 +9,20 @@ source [file join [file dirname [info script]] draw.tcl]
 # because with one of them removed the generator puts the ring too close.
 set mos {m 1 guard 1 topc 1 botc 1 conn_gates 0 viagate 0 viasrc 100 viadrn 100}
 
-# Ring extent of a guarded device around its placement point
-proc ring {generator w l} {
+# Ring extent of a guarded device of nf fingers around its placement point
+proc ring {generator w l {nf 1}} {
+    set span [expr {$nf * ($l + 0.38)}]
     if {$generator eq "sg13_hv_nmos"} {
-        return [list -0.46 -0.46 [expr {$l + 1.86}] [expr {$w + 1.64}]]
+        return [list -0.46 -0.46 [expr {$span + 1.48}] [expr {$w + 1.64}]]
     }
-    return [list -0.77 -0.77 [expr {$l + 2.17}] [expr {$w + 1.95}]]
+    return [list -0.77 -0.77 [expr {$span + 1.79}] [expr {$w + 1.95}]]
+}
+
+# Fingers of a device kind: a stack is a unit of two 10 um (nMOS) or 7.5 um
+# (pMOS) halves in series, drawn as two fingers whose shared strip is the
+# inner node; a pair is two parallel fingers, drains outside.
+proc fingers {kind} {
+    return [dict get {single 1 stack 2 pair 2} $kind]
 }
 
 set rail 2.0
@@ -37,26 +45,27 @@ set columnBottom [expr {$y + 1.5}]
 # so that the metal3 stubs of the two columns never cross each other's
 # trunks. A net that both groups carry is joined above the columns. Nets
 # that switch (q, qb and the source nodes) never run beside vbn, vbp or sum,
-# or beside their antiphase twin: 5 fF from qb to vbp alone put 9 fC on every
-# +Iref pulse of the first drawing.
+# and a supply trunk runs between q and qb: 5 fF from qb to vbp alone put
+# 9 fC on every +Iref pulse of the first drawing.
 set channels {
     0 {{} {sum vss vbp vdda vbn}}
     1 {{ref_src ns cpy_src nd} {ref_src ns cpy_src nd}}
-    2 {{vss voffn q qb vdda vbn offn_g offn_m offp_g} {sum vss vbp}}
+    2 {{voffn q vss qb vdda vbn offn_g offn_m offp_g} {sum vss vbp}}
     3 {{ps pd_src pd vdda} {ps pd_src pd}}
-    4 {{vbp vdda offp_g offp_m offn_g voffp q qb vss} {}}
+    4 {{vbp vdda offp_g offp_m offn_g voffp q vss qb} {}}
 }
 
 # Columns from the bottom. Each device lists its terminals as net and side:
-# L for the channel on its left, R for the one on its right.
+# L for the channel on its left, R for the one on its right, and its kind
+# when it is not a single finger. The nMOS and pMOS units are stacks.
 #   nMOS array, 18 units and two end dummies on one gate line:
 #     R IREF diode, C copy into the pMOS diode, N source, E antiphase dummy
 #     N R E C N R E C N E C E R N C E R N (centroids 9.4, 9.5, 9.6, 9.5)
 #   pMOS array, 14 units and two end dummies:
 #     P diode, S source, F antiphase dummy
 #     S P F S P F S F F P S F P S (centroids 7.5, 7.4, 7.6)
-set nUnit {sg13_hv_nmos 1.5 20}
-set pUnit {sg13_hv_pmos 2.25 15}
+set nUnit {sg13_hv_nmos 1.5 10}
+set pUnit {sg13_hv_pmos 2.25 7.5}
 set nKinds {
     X {vss L vss L vss L vss L}
     R {vbn L ref_src R vbn L vss L}
@@ -86,7 +95,10 @@ proc unitColumn {order kinds unit} {
         } else {
             set name "[dict get $unitNames $kind]$index"
         }
-        lappend devices [list $name {*}$unit {*}[dict get $kinds $kind]]
+        # An end dummy has its middle strip on the rail too, so that LVS
+        # sees a device with every terminal on one net.
+        set drawn [expr {$kind eq "X" ? "pair" : "stack"}]
+        lappend devices [list $name {*}$unit {*}[dict get $kinds $kind] $drawn]
     }
     return $devices
 }
@@ -97,35 +109,41 @@ set columns [list \
         {xrefs sg13_hv_nmos 6.4 1 ref_src L vss R vdda R vss R}
         {xcpys sg13_hv_nmos 6.4 1 cpy_src L vss R vdda R vss R}
         {xns_on sg13_hv_nmos 8 1 ns L vss R qb R vss R}
-        {xns_off sg13_hv_nmos 2 1 ns L voffn R q R vss R}
+        {xns_off sg13_hv_nmos 1 1 ns L voffn R q R vss R}
         {xnd_on sg13_hv_nmos 8 1 nd L vss R q R vss R}
-        {xnd_off sg13_hv_nmos 2 1 nd L voffn R qb R vss R}
-        {xoffn_b sg13_hv_nmos 1.5 20 voffn R vss R vbn R vss R}
+        {xnd_off sg13_hv_nmos 1 1 nd L voffn R qb R vss R}
+        {xoffn_b sg13_hv_nmos 1.5 10 voffn R vss R vbn R vss R stack}
         {xoffn_f sg13_hv_nmos 4 1 vdda R voffn R offn_g R vss R}
-        {xoffn_d1 sg13_hv_nmos 1.5 20 offn_g R offn_m R offn_g R vss R}
-        {xoffn_d2 sg13_hv_nmos 1.5 20 offn_m R vss R offn_m R vss R}
-        {xoffp_i sg13_hv_nmos 1.5 20 offp_g R vss R vbn R vss R}
+        {xoffn_d1 sg13_hv_nmos 1.5 10 offn_g R offn_m R offn_g R vss R stack}
+        {xoffn_d2 sg13_hv_nmos 1.5 10 offn_m R vss R offn_m R vss R stack}
+        {xoffp_i sg13_hv_nmos 1.5 10 offp_g R vss R vbn R vss R stack}
     } \
     2 [unitColumn $pOrder $pKinds $pUnit] \
     3 {
-        {xpdis sg13_hv_pmos 12.8 1 pd_src L vdda R vss R vdda R}
-        {xps_on sg13_hv_pmos 16 1 ps L vdda R qb R vdda R}
+        {xpdis sg13_hv_pmos 6.4 1 pd_src L vdda R vss R vdda R pair}
+        {xps_on sg13_hv_pmos 8 1 ps L vdda R qb R vdda R pair}
         {xps_off sg13_hv_pmos 4 1 ps L voffp R q R vdda R}
-        {xpd_on sg13_hv_pmos 16 1 pd L vdda R q R vdda R}
+        {xpd_on sg13_hv_pmos 8 1 pd L vdda R q R vdda R pair}
         {xpd_off sg13_hv_pmos 4 1 pd L voffp R qb R vdda R}
-        {xoffp_b sg13_hv_pmos 2.25 15 voffp R vdda R vbp R vdda R}
+        {xoffp_b sg13_hv_pmos 2.25 7.5 voffp R vdda R vbp R vdda R stack}
         {xoffp_f sg13_hv_pmos 8 1 vss R voffp R offp_g R vdda R}
-        {xoffp_d1 sg13_hv_pmos 2.25 15 offp_g R offp_m R offp_g R vdda R}
-        {xoffp_d2 sg13_hv_pmos 2.25 15 offp_m R vdda R offp_m R vdda R}
-        {xoffn_i sg13_hv_pmos 2.25 15 offn_g R vdda R vbp R vdda R}
+        {xoffp_d1 sg13_hv_pmos 2.25 7.5 offp_g R offp_m R offp_g R vdda R stack}
+        {xoffp_d2 sg13_hv_pmos 2.25 7.5 offp_m R vdda R offp_m R vdda R stack}
+        {xoffn_i sg13_hv_pmos 2.25 7.5 offn_g R vdda R vbp R vdda R stack}
     } \
 ]
 
 # column widths and channel positions, left to right
+proc kind {device} {
+    set kind [lindex $device 12]
+    return [expr {$kind eq "" ? "single" : $kind}]
+}
+
 proc columnWidth {devices} {
     set width 0
     foreach device $devices {
-        lassign [ring [lindex $device 1] [lindex $device 2] [lindex $device 3]] x0 y0 x1 y1
+        lassign $device - generator w l
+        lassign [ring $generator $w $l [fingers [kind $device]]] x0 y0 x1 y1
         set width [expr {max($width, $x1 - $x0)}]
     }
     return $width
@@ -155,12 +173,15 @@ dict for {index devices} $columns {
     set y $columnBottom
     foreach device $devices {
         lassign $device name generator w l
-        lassign [ring $generator $w $l] x0 y0 x1 y1
+        set kind [kind $device]
+        set nf [fingers $kind]
+        lassign [ring $generator $w $l $nf] x0 y0 x1 y1
         set px [expr {$columnLeft($index) - $x0}]
         set py [expr {$y - $y0}]
         box [grid $px]um [grid $py]um [grid $px]um [grid $py]um
-        magic::gencell sg13g2::$generator $name w $w l $l nf 1 {*}$mos
-        set placed($name) [list $index $px $py $generator $w $l]
+        set joined [dict get {single {} stack {conn_gates 1 viasrc 0} pair {conn_gates 1}} $kind]
+        magic::gencell sg13g2::$generator $name w $w l $l nf $nf {*}$mos {*}$joined
+        set placed($name) [list $index $px $py $generator $w $l $kind]
         set y [expr {$y + $y1 - $y0 + $gap}]
     }
     set columnTop($index) $y
@@ -207,7 +228,7 @@ proc stub {trunk x y from layer} {
 }
 
 foreach name [array names placed] {
-    lassign $placed($name) index px py generator w l
+    lassign $placed($name) index px py generator w l kind
     set device {}
     foreach d [dict get $columns $index] {
         if {[lindex $d 0] eq $name} {set device $d}
@@ -215,23 +236,47 @@ foreach name [array names placed] {
     lassign $device - - - - dNet dSide sNet sSide gNet gSide bNet bSide
     set trunkOf [dict create L "$index,right" R "[expr {$index + 1}],left"]
 
-    # drain and source strips carry metal2 already
-    lassign [pin $name D] dx dy
-    lassign [pin $name S] sx sy
-    set dOffset 0
-    set sOffset 0
-    if {$dSide eq $sSide && $dNet ne $sNet} {
-        set shift [expr {min(0.3, $w / 2.0 - 0.3)}]
-        set dOffset $shift
-        set sOffset [expr {-$shift}]
+    # Drain and source strips carry metal2 already. A stack's ends are its
+    # outer strips, and a pair's drains are its outer strips about the
+    # source. The generator labels the left strip D0 and the middle one S1.
+    # Strips whose stubs leave on the same side, or cross each other, take
+    # their vias at different heights.
+    set shift [expr {min(0.3, $w / 2.0 - 0.3)}]
+    if {$kind eq "single"} {
+        lassign [pin $name D] dx dy
+        lassign [pin $name S] sx sy
+        set dOffset 0
+        set sOffset 0
+        if {$dSide eq $sSide && $dNet ne $sNet} {
+            set dOffset $shift
+            set sOffset [expr {-$shift}]
+        }
+        set strips [list $dNet $dSide $dx $dy $dOffset $sNet $sSide $sx $sy $sOffset]
+    } else {
+        lassign [pin $name D0] leftX y
+        lassign [pin $name S1] middleX
+        set rightX [expr {2.0 * $middleX - $leftX}]
+        if {$kind eq "stack"} {
+            set strips [list $dNet $dSide $leftX $y $shift $sNet $sSide $rightX $y [expr {-$shift}]]
+        } else {
+            set strips [list $dNet $dSide $leftX $y $shift $sNet $sSide $middleX $y [expr {-$shift}] \
+                $dNet $dSide $rightX $y $shift]
+        }
     }
-    foreach {net side tx ty offset} [list $dNet $dSide $dx $dy $dOffset $sNet $sSide $sx $sy $sOffset] {
+    foreach {net side tx ty offset} $strips {
         stub "[dict get $trunkOf $side],$net" $tx [expr {$ty + $offset}] 2 3
     }
 
     # Gate, taken near the end of its contact strip that faces the trunk and
-    # 0.05 um inward, which keeps the landing clear of the ring.
-    lassign [pin $name G] gx gy
+    # 0.05 um inward, which keeps the landing clear of the ring. The fingers
+    # of a stack or pair share their gate, and the finger nearer the trunk
+    # is taken.
+    if {$kind eq "single"} {
+        lassign [pin $name G] gx gy
+    } else {
+        lassign [pin $name G] gx gy
+        if {$gSide eq "R"} {set gx [expr {$gx + $l + 0.38}]}
+    }
     set reachOut [expr {$l > 2 ? $l / 2.0 - 1.0 : 0}]
     set gx [expr {$gSide eq "L" ? $gx - $reachOut : $gx + $reachOut}]
     set gy [expr {$gy - 0.05}]

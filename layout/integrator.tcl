@@ -1,420 +1,436 @@
 # integrator: folded-cascode OTA with Cint and Cload, built from the kit's device generators
 load integrator
-box 0um 0um 0um 0um
+box 0 0 0 0
 
-# drawing helpers on the 5 nm grid
-proc snap {value} { return [expr {round($value * 200.0) / 200.0}] }
+# drawing helpers
+source [file join [file dirname [info script]] draw.tcl]
 
-proc rect {layer x1 y1 x2 y2} {
-    box [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um \
-        [snap [expr {max($x1, $x2)}]]um [snap [expr {max($y1, $y2)}]]um
-    paint $layer
+# Sources, drains and gates are wired by hand, gate contacts at both ends of
+# every finger.
+set mos {m 1 guard 1 topc 1 botc 1 conn_gates 0 viagate 0}
+
+# Devices as the generator draws them, from their placement point: the ring's
+# centre lines at 0 and w + 1.18, the strips' middle at w/2 + 0.59, the gate
+# contact rows at 0.37 and w + 0.81, the first strip at 0.51 and a finger
+# pitch of l + 0.38. The outer edge of the ring and well lies 0.46 (nMOS) or
+# 0.77 (pMOS) beyond the centre lines.
+proc margin {generator} {expr {$generator eq "sg13_hv_nmos" ? 0.46 : 0.77}}
+proc span {l nf} {expr {$nf * ($l + 0.38) + 1.02}}
+
+# Places a device with the outer edge of its ring at left and bottom, and
+# records where its strips and gate rows are.
+proc device {name generator w l nf left bottom {options {}}} {
+    global dev mos
+    set edge [margin $generator]
+    set x [expr {$left + $edge}]
+    set y [expr {$bottom + $edge}]
+    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    magic::gencell sg13g2::$generator $name w $w l $l nf $nf {*}$mos {*}$options
+    set dev($name) [list $x $y $w $l $nf $generator]
+    return [list [expr {$x + [span $l $nf] + $edge}] [expr {$y + $w + 1.18 + $edge}]]
 }
 
-proc hwire {layer x1 x2 y {width 0.3}} {
-    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+proc stripX {name k} {
+    lassign $::dev($name) x y w l
+    expr {$x + 0.51 + $k * ($l + 0.38)}
+}
+proc stripY {name} {
+    lassign $::dev($name) x y w
+    expr {$y + $w / 2.0 + 0.59}
+}
+proc gateX {name k} {
+    lassign $::dev($name) x y w l
+    expr {$x + 0.51 + ($k + 0.5) * ($l + 0.38)}
+}
+proc gateRow {name side} {
+    lassign $::dev($name) x y w
+    expr {$side eq "top" ? $y + $w + 0.81 : $y + 0.37}
+}
+proc ringRow {name side} {
+    lassign $::dev($name) x y w
+    expr {$side eq "top" ? $y + $w + 1.18 : $y}
+}
+proc ringSide {name side} {
+    lassign $::dev($name) x y w l nf
+    expr {$side eq "left" ? $x : $x + [span $l $nf]}
 }
 
-proc vwire {layer x y1 y2 {width 0.3}} {
-    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+# A strip taken to a metal1 track above or below on metal2. Strips carry
+# metal2 already where the generator put vias.
+proc toTrack {x y track} {
+    set end [expr {$track + ($track > $y ? 0.15 : -0.15)}]
+    rect metal2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $end
+    via 1 $x $track
 }
 
-proc pad {layers x y half} {
-    foreach layer $layers {
-        rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+# A strip tied to the device's own ring below it, which is its body.
+proc toRing {name k} {
+    set x [stripX $name $k]
+    set ring [ringRow $name bottom]
+    via 1 $x [expr {$ring - 0.07}]
+    rect metal2 [expr {$x - 0.15}] [expr {$ring - 0.22}] [expr {$x + 0.15}] [stripY $name]
+}
+
+# Gate contacts of every finger strapped on metal1 along one row, and taken
+# to a track from the first one.
+proc gates {name side track} {
+    lassign $::dev($name) x y w l nf
+    set row [gateRow $name $side]
+    if {$nf > 1} {
+        rect metal1 [gateX $name 0] [expr {$row - 0.08}] [gateX $name [expr {$nf - 1}]] [expr {$row + 0.08}]
+    }
+    # the via sits 0.07 um inward, clear of the ring
+    set gx [gateX $name 0]
+    set vy [expr {$row + ($side eq "top" ? -0.07 : 0.07)}]
+    via 1 $gx $vy
+    toTrack $gx $vy $track
+    return $gx
+}
+
+# Inner strips of a row of stacked units joined by a metal3 bar inside the
+# strips' height.
+proc inner {name strips} {
+    set y [expr {[stripY $name] + 0.5}]
+    set xs [lmap k $strips {stripX $name $k}]
+    foreach x $xs {via 2 $x $y}
+    rect metal3 [expr {[lindex $xs 0] - 0.15}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.15}] [expr {$y + 0.15}]
+}
+
+# metal1 track from its leftmost to its rightmost reach
+proc track {y xs} {
+    rect metal1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$y - 0.15}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$y + 0.15}]
+}
+
+set rail 2.0
+set pitch 0.7
+set clear 0.65
+set gap 1.2
+
+# Capacitor column on the left: Cint as four 28.85u units in parallel, the
+# area of one 57.7u square, with the input pair under it. The pair's gate
+# buses run below and above its ring.
+set capLeft 0.6
+set pairBottom [expr {$rail + 1.6}]
+
+# Input pair: eighteen 10u/1u fingers on one diffusion, ordered
+# d A A B B B B A A A A B B B B A A d (A xin_ref, B xin_sum, d dummies on
+# tail), so that both halves centre on the middle. Its ring is its well tap,
+# on tail. Strip vias are placed by hand on three buses.
+set pairTop [lindex [device xin sg13_hv_pmos 10 1 18 [expr {$capLeft + 1.6}] $pairBottom {viasrc 0 viadrn 0}] 1]
+set pairStrips {
+    tail {0 1 3 5 7 9 11 13 15 17 18}
+    fold_ref {2 8 10 16}
+    fold_out {4 6 12 14}
+}
+set pairGates {
+    vref {1 2 7 8 9 10 15 16}
+    sum {3 4 5 6 11 12 13 14}
+    tail {0 17}
+}
+set pairY [stripY xin]
+set busY(tail) [expr {$pairY + 3.0}]
+set busY(fold_ref) [expr {$pairY}]
+set busY(fold_out) [expr {$pairY - 3.0}]
+set busY(vref) [expr {$pairBottom - 0.6}]
+set busY(sum) [expr {$pairTop + 0.6}]
+set cintBottom [expr {$busY(sum) + 0.8}]
+
+# The generator places the array about its middle: -30.65 to 30.05 across
+# and -30.95 to 30.35 up.
+set cintX [expr {$capLeft + 30.65}]
+set cintY [expr {$cintBottom + 30.95}]
+box [grid $cintX]um [grid $cintY]um [grid $cintX]um [grid $cintY]um
+magic::gencell sg13g2::cap_cmim xcint w 28.85 l 28.85 nx 2 ny 2
+set cintX0 $capLeft
+set cintX1 [expr {$cintX + 30.05}]
+set cintY1 [expr {$cintY + 30.35}]
+set height [expr {$cintY1 + 0.6 + $rail}]
+
+# OTA column, right of the capacitors and the pair: rows from the bottom,
+# each facing a channel of metal1 tracks above it.
+#   R1 sinks, ch1 vbn fold_ref fold_out vcn
+#   R2 folding cascodes, ch2 mirror vout vcp
+#   R3 mirror cascodes, ch3 top_ref top_out mirror
+#   R4 top mirror, ch4 vbp tail
+#   R5 tail
+# Risers from below and drops from above never share a stretch of channel:
+# each row's nets meet the channel on its own side of the column's middle,
+# or on the track nearest their row.
+set laneX(fold_out) [expr {max($cintX1, [ringSide xin right] + 0.77) + 1.0}]
+set laneX(fold_ref) [expr {$laneX(fold_out) + 0.8}]
+set laneX(tail) [expr {$laneX(fold_ref) + 0.8}]
+set laneX(mirror) [expr {$laneX(tail) + 0.8}]
+set otaLeft [expr {$laneX(mirror) + 1.0}]
+
+# R1: each sink is three stacked units of 9u/10u halves, six fingers: the
+# ends at strips 0 and 4 on vss, 2 and 6 on the fold node, inner strips
+# 1, 3 and 5
+set r1Bottom [expr {$rail + 0.5}]
+lassign [device xsink_ref sg13_hv_nmos 9 10 6 $otaLeft $r1Bottom] right r1Top
+device xsink_out sg13_hv_nmos 9 10 6 [expr {$right + $gap}] $r1Bottom
+set otaRight [expr {[ringSide xsink_out right] + 0.46}]
+set middle [expr {($otaLeft + $otaRight) / 2.0}]
+
+set y [expr {$r1Top + $clear}]
+foreach net {vbn fold_ref fold_out vcn} {
+    set trackY($net) $y
+    set y [expr {$y + $pitch}]
+}
+set r2Bottom [expr {$y - $pitch + $clear}]
+
+# R2: folding cascodes, two parallel fingers of 6.75u/2u each, drains
+# outside, either side of the column's middle
+set fcWidth [expr {[span 2 2] + 0.92}]
+lassign [device xfc_ref sg13_hv_nmos 6.75 2 2 [expr {$middle - $gap / 2.0 - $fcWidth}] $r2Bottom] - r2Top
+device xfc_out sg13_hv_nmos 6.75 2 2 [expr {$middle + $gap / 2.0}] $r2Bottom
+
+set y [expr {$r2Top + $clear}]
+foreach net {mirror vout vcp} {
+    set trackY($net) $y
+    set y [expr {$y + $pitch}]
+}
+set r3Bottom [expr {$y - $pitch + $clear}]
+
+# R3: mirror cascodes, two parallel fingers of 6.75u/1u each. A drain strip
+# of each sits exactly over a drain strip of the folding cascode below, on
+# the same net, so that their vias on the shared track coincide.
+set stripInset [expr {0.77 + 0.51}]
+lassign [device xtc_ref sg13_hv_pmos 6.75 1 2 [expr {[stripX xfc_ref 2] - $stripInset - 2 * 1.38}] $r3Bottom] - r3Top
+device xtc_out sg13_hv_pmos 6.75 1 2 [expr {[stripX xfc_out 0] - $stripInset}] $r3Bottom
+
+set y [expr {$r3Top + $clear}]
+foreach net {top_ref top_out mirror2} {
+    set trackY($net) $y
+    set y [expr {$y + $pitch}]
+}
+set r4Bottom [expr {$y - $pitch + $clear}]
+
+# R4: top mirror, 9u/2u, its drains over the sources of the cascodes below
+lassign [device xtop_ref sg13_hv_pmos 9 2 1 [expr {[stripX xtc_ref 1] - $stripInset}] $r4Bottom] - r4Top
+device xtop_out sg13_hv_pmos 9 2 1 [expr {[stripX xtc_out 1] - $stripInset}] $r4Bottom
+
+set y [expr {$r4Top + $clear}]
+foreach net {vbp tail} {
+    set trackY($net) $y
+    set y [expr {$y + $pitch}]
+}
+set r5Bottom [expr {$y - $pitch + $clear}]
+
+# R5: tail, six stacked units of 9u/10u halves, twelve fingers: the ends at
+# strips 0, 4, 8 and 12 on tail, 2, 6 and 10 on vdda
+lassign [device xtail sg13_hv_pmos 9 10 12 $otaLeft $r5Bottom] tailRight r5Top
+set height [expr {max($height, $r5Top + 0.4 + $rail)}]
+set width [expr {max($otaRight, $tailRight) + 3.5}]
+
+# rails
+rect metal1 0 0 $width $rail
+rect metal1 0 [expr {$height - $rail}] $width $height
+
+# R1 wiring
+foreach name {xsink_ref xsink_out} net {fold_ref fold_out} {
+    foreach k {0 4} {toRing $name $k}
+    foreach k {2 6} {
+        set x [stripX $name $k]
+        toTrack $x [stripY $name] $trackY($net)
+        lappend reach($net) $x
+    }
+    inner $name {1 3 5}
+    lappend reach(vbn) [gates $name top $trackY(vbn)]
+}
+
+# R2 wiring: sources down to the fold tracks, drains up
+foreach name {xfc_ref xfc_out} fold {fold_ref fold_out} drain {mirror vout} {
+    set x [stripX $name 1]
+    toTrack $x [stripY $name] $trackY($fold)
+    lappend reach($fold) $x
+    foreach k {0 2} {
+        set x [stripX $name $k]
+        toTrack $x [stripY $name] $trackY($drain)
+        lappend reach($drain) $x
+    }
+    lappend reach(vcn) [gates $name bottom $trackY(vcn)]
+}
+
+# R3 wiring: drains down to mirror and vout, sources up to the top nodes
+foreach name {xtc_ref xtc_out} drain {mirror vout} source {top_ref top_out} {
+    foreach k {0 2} {
+        set x [stripX $name $k]
+        toTrack $x [stripY $name] $trackY($drain)
+        lappend reach($drain) $x
+    }
+    set x [stripX $name 1]
+    toTrack $x [stripY $name] $trackY($source)
+    lappend reach($source) $x
+    lappend reach(vcp) [gates $name bottom $trackY(vcp)]
+}
+
+# R4 wiring: drains down to the top nodes, sources tied to the ring
+foreach name {xtop_ref xtop_out} drain {top_ref top_out} {
+    set x [stripX $name 0]
+    toTrack $x [stripY $name] $trackY($drain)
+    lappend reach($drain) $x
+    toRing $name 1
+    lappend reach(mirror2) [gates $name bottom $trackY(mirror2)]
+}
+
+# R5 wiring
+foreach k {0 4 8 12} {
+    set x [stripX xtail $k]
+    toTrack $x [stripY xtail] $trackY(tail)
+    lappend reach(tail) $x
+}
+foreach k {2 6 10} {toRing xtail $k}
+inner xtail {1 3 5 7 9 11}
+lappend reach(vbp) [gates xtail bottom $trackY(vbp)]
+
+# Rings to their supplies: the sinks and the tail straight to their rails,
+# the middle rows through a vss lane and a vdda lane right of the sinks.
+# The rail stubs are short and narrow, because a ring side widened along its
+# length would run 0.21 um from the gate contact row (M1.e).
+set vssLane [expr {$otaRight + 0.8}]
+set vddaLane [expr {$otaRight + 1.8}]
+foreach name {xsink_ref xsink_out} {
+    foreach k {1 3 5} {
+        set x [stripX $name $k]
+        rect metal1 [expr {$x - 0.2}] 1.0 [expr {$x + 0.2}] [expr {[ringRow $name bottom] + 0.08}]
     }
 }
+foreach k {1 5 9} {
+    set x [stripX xtail $k]
+    rect metal1 [expr {$x - 0.2}] [expr {[ringRow xtail top] - 0.08}] [expr {$x + 0.2}] [expr {$height - 1.0}]
+}
+foreach name {xfc_out xtc_out xtop_out} lane [list $vssLane $vddaLane $vddaLane] {
+    set y [expr {([ringRow $name bottom] + [ringRow $name top]) / 2.0}]
+    rect metal1 [ringSide $name right] [expr {$y - 0.15}] [expr {$lane + 0.15}] [expr {$y + 0.15}]
+    via 1 $lane $y
+    lappend laneReach($lane) $y
+}
+foreach {left right} {xfc_ref xfc_out xtc_ref xtc_out xtop_ref xtop_out} {
+    set y [expr {([ringRow $left bottom] + [ringRow $left top]) / 2.0}]
+    rect metal1 [ringSide $left right] [expr {$y - 0.15}] [ringSide $right left] [expr {$y + 0.15}]
+}
+via 1 $vssLane 1.0
+lappend laneReach($vssLane) 1.0
+via 1 $vddaLane [expr {$height - 1.0}]
+lappend laneReach($vddaLane) [expr {$height - 1.0}]
 
-proc via1 {x y} {
-    pad {metal1 metal2} $x $y 0.21
-    pad via1 $x $y 0.15
+# one n-well over the pMOS rows R3 to R5, all on vdda
+rect nwell [expr {$otaLeft}] [expr {$r3Bottom}] [expr {max($tailRight, [ringSide xtop_out right] + 0.77)}] [expr {$r5Top}]
+
+# Load capacitor on the right of the middle rows, its bottom plate to the vss
+# lane on metal5 and its top plate joined to Cint's on TopMetal1
+set cloadRight [expr {$vssLane - 1.2}]
+set cloadLeft [expr {$cloadRight - 27.0}]
+set cloadBottom [expr {$r2Bottom}]
+box [grid $cloadLeft]um [grid $cloadBottom]um [grid $cloadLeft]um [grid $cloadBottom]um
+magic::gencell sg13g2::cap_cmim xcload w 25.8 l 25.8
+set tapY [expr {$cloadBottom + 13.5}]
+rect metal5 [expr {$cloadRight - 1.0}] [expr {$tapY - 0.7}] [expr {$vssLane + 0.7}] [expr {$tapY + 0.7}]
+stack $vssLane $tapY 2 5
+lappend laneReach($vssLane) $tapY
+
+foreach lane [list $vssLane $vddaLane] {
+    rect metal2 [expr {$lane - 0.2}] [expr {[tcl::mathfunc::min {*}$laneReach($lane)] - 0.2}] \
+        [expr {$lane + 0.2}] [expr {[tcl::mathfunc::max {*}$laneReach($lane)] + 0.2}]
 }
 
-# via stack up to metal5 or TopMetal1
-proc stack {x y bottom top} {
-    pad {metal2 metal3 metal4} $x $y 0.45
-    pad metal5 $x $y 0.65
-    pad {via2 via3 via4} $x $y 0.25
-    if {$bottom == 1} {
-        pad metal1 $x $y 0.45
-        pad via1 $x $y 0.25
+# Input pair wiring. Each strip takes a via at its own bus, and the buses
+# run on metal2 across the strips to the ring's right side, where they climb
+# to metal3 and run to their lanes.
+set pairRight [ringSide xin right]
+dict for {net strips} $pairStrips {
+    set xs [lmap k $strips {stripX xin $k}]
+    foreach x $xs {
+        square metal1 $x $busY($net) 0.3
+        via 1 $x $busY($net)
     }
-    if {$top == 6} {
-        pad metal6 $x $y 0.9
-        pad via5 $x $y 0.4
-    }
+    set exit [expr {$pairRight + ($net eq "tail" ? 0.0 : 0.9)}]
+    rect metal2 [expr {[lindex $xs 0] - 0.2}] [expr {$busY($net) - 0.2}] [expr {$exit + 0.2}] [expr {$busY($net) + 0.2}]
+    climb $exit $busY($net) 2 3
+    rect metal3 [expr {$exit - 0.15}] [expr {$busY($net) - 0.15}] [expr {$laneX($net) + 0.15}] [expr {$busY($net) + 0.15}]
+    climb $laneX($net) $busY($net) 2 3
+    lappend laneY($net) $busY($net)
+}
+# the pair's well tap is on tail
+via 1 $pairRight $busY(tail)
+
+# gates: sum up to a bus above the ring, vref down to one below, the two
+# dummies onto the tail bus
+foreach k [dict get $pairGates sum] {
+    set x [gateX xin $k]
+    via 1 $x [expr {[gateRow xin top] - 0.07}]
+    rect metal2 [expr {$x - 0.15}] [gateRow xin top] [expr {$x + 0.15}] [expr {$busY(sum) + 0.2}]
+}
+foreach k [dict get $pairGates vref] {
+    set x [gateX xin $k]
+    via 1 $x [expr {[gateRow xin bottom] + 0.07}]
+    rect metal2 [expr {$x - 0.15}] [expr {$busY(vref) - 0.2}] [expr {$x + 0.15}] [gateRow xin bottom]
+}
+foreach k [dict get $pairGates tail] {
+    set x [gateX xin $k]
+    via 1 $x [expr {[gateRow xin top] - 0.07}]
+    rect metal2 [expr {$x - 0.15}] $busY(tail) [expr {$x + 0.15}] [gateRow xin top]
+}
+foreach net {sum vref} {
+    set xs [lmap k [dict get $pairGates $net] {gateX xin $k}]
+    rect metal2 0 [expr {$busY($net) - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$busY($net) + 0.2}]
 }
 
-# metal2 port pad at the cell edge
-proc edgepin {name x1 x2 y} {
-    rect metal2 $x1 [expr {$y - 0.6}] $x2 [expr {$y + 0.6}]
-    label $name c metal2
-    port make
+# lanes from the pair's buses up to their tracks, and the mirror lane
+# between its two tracks
+foreach net {fold_ref fold_out tail} {
+    lappend laneY($net) $trackY($net)
+    lappend reach($net) $laneX($net)
+    via 1 $laneX($net) $trackY($net)
+}
+set laneY(mirror) [list $trackY(mirror) $trackY(mirror2)]
+foreach net {mirror mirror2} {
+    lappend reach($net) $laneX(mirror)
+    via 1 $laneX(mirror) $trackY($net)
+}
+foreach net {fold_ref fold_out tail mirror} {
+    set x $laneX($net)
+    rect metal2 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$laneY($net)] - 0.2}] \
+        [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$laneY($net)] + 0.2}]
 }
 
-# terminal position from its label
-proc at {inst term} {
-    select top cell
-    box -1000um -1000um -1000um -1000um
-    findlabel $inst/$term
-    set found [box values]
-    if {[lindex $found 0] <= -999} { error "no label $inst/$term" }
-    return [lrange $found 0 1]
+# Cint's bottom plates (sum) joined between the columns and taken down to
+# the sum bus at the left edge; its top plates (vout) joined and carried on
+# TopMetal1 to Cload's top plate and an island on the vout track
+rect metal5 [expr {$cintX - 1.0}] [expr {$cintBottom}] [expr {$cintX + 0.4}] [expr {$cintBottom + 2.0}]
+stack [expr {$capLeft + 1.3}] $busY(sum) 2 5
+rect metal5 [expr {$capLeft + 0.65}] [expr {$busY(sum) - 0.65}] [expr {$capLeft + 1.95}] [expr {$cintBottom + 1.0}]
+# The columns join inside the upper row of plates, and the strap leaves
+# the lower right plate, so that TopMetal1 crosses the gaps between plates
+# only where the MIM keeps its distance.
+rect metal6 [expr {$cintX - 5.6}] [expr {$cintY + 21.0}] [expr {$cintX + 5.0}] [expr {$cintY + 23.0}]
+set strapY [expr {$cintY - 15.6}]
+rect metal6 [expr {$cintX + 20.0}] [expr {$strapY - 1.1}] [expr {$cloadLeft + 13.5}] [expr {$strapY + 1.1}]
+rect metal6 [expr {$cloadLeft + 12.4}] [expr {$cloadBottom + 13.5}] [expr {$cloadLeft + 14.6}] [expr {$strapY + 1.1}]
+set voutIsland [expr {$cloadLeft - 2.0}]
+island $voutIsland $trackY(vout) 1
+rect metal6 [expr {$voutIsland - 1.1}] [expr {$trackY(vout) - 1.1}] [expr {$voutIsland + 1.1}] [expr {$strapY + 1.1}]
+lappend reach(vout) $voutIsland
+
+# tracks, those of the ports out to the right edge
+foreach net {vbn vcn vcp vbp vout} {
+    lappend reach($net) $width
 }
-proc atx {inst term} { return [lindex [at $inst $term] 0] }
-proc aty {inst term} { return [lindex [at $inst $term] 1] }
-
-# The generator labels only one of the two gate contact rows, so the other
-# one is found by mirroring it about the middle of a source or drain strip.
-proc gate_y {inst side {gate G} {strip D}} {
-    set labelled [aty $inst $gate]
-    set mirrored [expr {2.0 * [aty $inst $strip] - $labelled}]
-    if {$side eq "top"} { return [expr {max($labelled, $mirrored)}] }
-    return [expr {min($labelled, $mirrored)}]
+foreach net [array names trackY] {
+    track $trackY($net) $reach($net)
 }
-
-proc bbox {inst} {
-    select cell $inst
-    set corners [select bbox]
-    select clear
-    return $corners
-}
-
-proc moveto {inst x y} {
-    set corners [bbox $inst]
-    set dx [snap [expr {$x - [lindex $corners 0]}]]
-    set dy [snap [expr {$y - [lindex $corners 1]}]]
-    select cell $inst
-    if {$dx > 0} { move e ${dx}um } elseif {$dx < 0} { move w [expr {-$dx}]um }
-    if {$dy > 0} { move n ${dy}um } elseif {$dy < 0} { move s [expr {-$dy}]um }
-    select clear
-}
-
-# generate a device with its bounding box corner at (x, y)
-proc place {inst generator params x y} {
-    box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
-    magic::gencell sg13g2::$generator $inst {*}$params
-    moveto $inst $x $y
-}
-
-# guard ring centre line
-proc ring {inst margin} {
-    set corners [bbox $inst]
-    return [list [expr {[lindex $corners 0] + $margin}] [expr {[lindex $corners 1] + $margin}] \
-                 [expr {[lindex $corners 2] - $margin}] [expr {[lindex $corners 3] - $margin}]]
-}
-proc ring_middle {inst margin} {
-    set centre [ring $inst $margin]
-    return [expr {([lindex $centre 0] + [lindex $centre 2]) / 2.0}]
-}
-
-# Rings are tapped on their top and bottom sides only, so that gate lines can
-# leave sideways on metal1 across the bare left and right sides. Rings taller
-# than 12 um also get taps in the middle of their sides (LU.d). Every finger
-# has gate contacts at both ends, since a bare gate end leaves the pSD short.
-set ring_short {guard 1 glc 0 grc 0 full_metal 0 viagate 0 topc 1 botc 1}
-set ring_tall {guard 1 glc 1 grc 1 rlcov 60 full_metal 0 viagate 0 topc 1 botc 1}
-
-# a mirror pair either side of the column's middle line, its rings with their
-# bottoms at bottom; returns the top of the rings
-proc pair {left right generator params bottom margin} {
-    global column_middle pair_gap ring_short
-    set params [concat $params $ring_short]
-    place $left $generator $params 0 [expr {$bottom - $margin}]
-    set centre [ring $left $margin]
-    set device_width [expr {[lindex $centre 2] - [lindex $centre 0]}]
-    moveto $left [expr {$column_middle - $pair_gap / 2.0 - $device_width - $margin}] \
-        [expr {$bottom - $margin}]
-    place $right $generator $params \
-        [expr {$column_middle + $pair_gap / 2.0 - $margin}] [expr {$bottom - $margin}]
-    return [lindex [ring $right $margin] 3]
-}
-set pmos_margin 0.77
-set nmos_margin 0.46
-set pair_gap 1.2
-
-# Cint: four 28.85u units in parallel, the area of one 57.7u square
-place xcint cap_cmim {w 28.85 l 28.85 nx 2 ny 2} 0.6 300
-set corners [bbox xcint]
-set cint_width [expr {[lindex $corners 2] - [lindex $corners 0]}]
-set cint_height [expr {[lindex $corners 3] - [lindex $corners 1]}]
-set cint_right [expr {0.6 + $cint_width}]
-
-# columns right of the capacitors
-set vout_stack_x [expr {$cint_right + 1.7}]
-set tail_lane [expr {$cint_right + 3.3}]
-set ota_left [expr {$cint_right + 4.7}]
-set column_middle [expr {$ota_left + 7.0}]
-
-# folding sinks
-place xsink_ref sg13_hv_nmos [concat {w 18 l 20 nf 1} $ring_tall] \
-    [expr {$ota_left - $nmos_margin}] [expr {2.5 - $nmos_margin}]
-set centre [ring xsink_ref $nmos_margin]
-set sink_width [expr {[lindex $centre 2] - [lindex $centre 0]}]
-set sink_top [lindex $centre 3]
-place xsink_out sg13_hv_nmos [concat {w 18 l 20 nf 1} $ring_tall] \
-    [expr {$ota_left + $sink_width + $pair_gap - $nmos_margin}] [expr {2.5 - $nmos_margin}]
-set ota_right [lindex [ring xsink_out $nmos_margin] 2]
-
-set y_fold_out [expr {$sink_top + 0.85}]
-set y_fold_ref [expr {$sink_top + 2.15}]
-set fc_bottom [expr {$sink_top + 3.0}]
-
-# Input pair: ten 5u/2u fingers on one diffusion, ordered dummy A A B B B B
-# A A dummy (A xin_ref, B xin_sum). The ring sits 0.8 um further out to make
-# room for the gate buses.
-place xin sg13_hv_pmos [concat {w 5 l 2 nf 10 viasrc 0 viadrn 0 set_y_to_guard 0.8} \
-    [dict replace $ring_short viagate 100]] [expr {3.6 - $pmos_margin}] 200
-set shift [expr {$y_fold_ref - [aty xin D0]}]
-set corners [bbox xin]
-moveto xin [lindex $corners 0] [expr {[lindex $corners 1] + $shift}]
-set pair_middle [aty xin D0]
-set centre [ring xin $pmos_margin]
-set pair_right [lindex $centre 2]
-set pair_ring_top [lindex $centre 3]
-set cint_bottom [expr {[lindex [bbox xin] 3] + 0.3}]
-
-moveto xcint 0.6 $cint_bottom
-set cint_column0 [atx xcint C1_0]
-set cint_column1 [atx xcint C1_1]
-set cint_row0 [aty xcint C1_0]
-set height [snap [expr {$cint_bottom + $cint_height + 2.6}]]
-
-# Cload under the right column of Cint
-place xcload cap_cmim {w 25.8 l 25.8} 0 400
-set corners [bbox xcload]
-set cload_width [expr {[lindex $corners 2] - [lindex $corners 0]}]
-set cload_height [expr {[lindex $corners 3] - [lindex $corners 1]}]
-set cload_x [expr {$cint_column1 - $cload_width / 2.0}]
-set cload_y [expr {$cint_bottom - 0.8 - $cload_height}]
-if {$cload_y < 0.3} { error "Cload does not fit under Cint" }
-moveto xcload $cload_x $cload_y
-
-# folding cascodes
-set fc_top [pair xfc_ref xfc_out sg13_hv_nmos {w 6 l 2 nf 1} $fc_bottom $nmos_margin]
-
-set y_mirror [expr {$fc_top + 2.0}]
-set y_vout [expr {$fc_top + 3.4}]
-set tc_bottom [expr {$fc_top + 6.5}]
-
-# mirror cascodes
-set tc_top [pair xtc_ref xtc_out sg13_hv_pmos {w 6 l 1 nf 1} $tc_bottom $pmos_margin]
-
-set y_top_nodes [expr {$tc_top + 1.2}]
-set mirror_bottom [expr {$tc_top + 2.4}]
-
-# top mirror
-set mirror_top [pair xtop_ref xtop_out sg13_hv_pmos {w 4 l 2 nf 1} $mirror_bottom $pmos_margin]
-
-# tail source under vdda: two 24u/20u fingers, source in the middle
-place xtail sg13_hv_pmos [concat {w 24 l 20 nf 2 conn_gates 1} $ring_tall] \
-    [expr {$ota_left - $pmos_margin}] 500
-set centre [ring xtail $pmos_margin]
-set tail_top [expr {$height - 2.5}]
-moveto xtail [expr {$ota_left - $pmos_margin}] \
-    [expr {$tail_top - ([lindex $centre 3] - [lindex $centre 1]) - $pmos_margin}]
-set tail_ring [ring xtail $pmos_margin]
-
-set y_vdda [expr {$mirror_top + 0.9}]
-set y_tail [expr {[lindex $tail_ring 1] - 1.0}]
-if {$y_tail - $y_vdda < 0.8} { error "no room for the tail line" }
-
-set spine_x [expr {$ota_right + 1.5}]
-set width [snap [expr {$ota_right + 3.8}]]
-set pin_x [expr {$width - 0.6}]
-
-# supply rails
-rect metal1 0 0 $width 2.0
-rect metal1 0 [expr {$height - 2.0}] $width $height
-
-# Ring taps reach the rails through short stubs, because a tap line widened
-# along its length would run 0.21 um from the gate contact row (M1.e).
-foreach inst {xsink_ref xsink_out} {
-    vwire metal1 [ring_middle $inst $nmos_margin] 1.5 [lindex [ring $inst $nmos_margin] 1] 0.4
-}
-vwire metal1 [ring_middle xtail $pmos_margin] $tail_top [expr {$height - 1.5}] 0.4
-
-# vss and vdda spines
-vwire metal2 $spine_x 1.0 $fc_bottom 0.6
-via1 $spine_x 1.0
-vwire metal2 $spine_x $tc_top [expr {$height - 1.0}] 0.6
-via1 $spine_x [expr {$height - 1.0}]
-
-# cascode rings to the spines
-foreach {left right margin y} [list xfc_ref xfc_out $nmos_margin $fc_bottom xtc_ref xtc_out $pmos_margin $tc_top] {
-    set left_ring [ring $left $margin]
-    set right_ring [ring $right $margin]
-    hwire metal1 [expr {[lindex $left_ring 2] - 0.3}] [expr {[lindex $right_ring 0] + 0.3}] $y 0.16
-    hwire metal1 [expr {[lindex $right_ring 2] - 0.3}] $spine_x $y 0.16
-    via1 $spine_x $y
-}
-
-# sinks
-foreach {inst y_drain} [list xsink_ref $y_fold_ref xsink_out $y_fold_out] {
-    lassign [at $inst S] x y
-    vwire metal2 $x 1.0 $y
-    via1 $x 1.0
-    lassign [at $inst D] x y
-    vwire metal2 $x $y $y_drain
-    via1 $x $y_drain
-}
-
-# folding cascodes
-foreach {inst y_source y_drain} [list xfc_ref $y_fold_ref $y_mirror xfc_out $y_fold_out $y_vout] {
-    lassign [at $inst S] x y
-    vwire metal2 $x $y_source $y
-    via1 $x $y_source
-    lassign [at $inst D] x y
-    vwire metal2 $x $y $y_drain
-    via1 $x $y_drain
-}
-
-# mirror cascodes
-foreach {inst y_drain} [list xtc_ref $y_mirror xtc_out $y_vout] {
-    lassign [at $inst S] x y
-    vwire metal2 $x $y $y_top_nodes
-    via1 $x $y_top_nodes
-    lassign [at $inst D] x y
-    vwire metal2 $x $y_drain $y
-    via1 $x $y_drain
-}
-
-# top mirror and its vdda line
-foreach inst {xtop_ref xtop_out} {
-    lassign [at $inst S] x y
-    vwire metal2 $x $y $y_vdda
-    via1 $x $y_vdda
-    lassign [at $inst D] x y
-    vwire metal2 $x $y_top_nodes $y
-    via1 $x $y_top_nodes
-    vwire metal1 [ring_middle $inst $pmos_margin] [expr {[lindex [ring $inst $pmos_margin] 3] - 0.08}] $y_vdda
-}
-hwire metal1 [expr {[ring_middle xtop_ref $pmos_margin] - 0.15}] $spine_x $y_vdda
-via1 $spine_x $y_vdda
-
-# top_ref and top_out
-hwire metal1 [atx xtop_ref D] [atx xtc_ref S] $y_top_nodes
-hwire metal1 [atx xtop_out D] [atx xtc_out S] $y_top_nodes
-
-# mirror node
-set mirror_lane [expr {[lindex [ring xtop_ref $pmos_margin] 0] - 1.0}]
-set y_gate [gate_y xtop_ref bottom]
-hwire metal1 $mirror_lane [atx xtop_out G] $y_gate 0.16
-via1 $mirror_lane $y_gate
-vwire metal2 $mirror_lane $y_mirror $y_gate
-via1 $mirror_lane $y_mirror
-hwire metal1 $mirror_lane [expr {max([atx xtc_ref D], [atx xfc_ref D])}] $y_mirror
-
-# tail source
-lassign [at xtail S1] tail_source y
-set tail_drain_left [atx xtail D0]
-set tail_drain_right [expr {2.0 * $tail_source - $tail_drain_left}]
-vwire metal2 $tail_source $y [expr {$height - 1.0}]
-via1 $tail_source [expr {$height - 1.0}]
-foreach x [list $tail_drain_left $tail_drain_right] {
-    vwire metal2 $x $y_tail $y
-    via1 $x $y_tail
-}
-hwire metal1 $tail_lane $tail_drain_right $y_tail
-
-# bias gates to the right edge
-set x [atx xtail G]
-hwire metal1 $x [expr {2.0 * $tail_source - $x}] [gate_y xtail bottom G D0] 0.16
-foreach {inst margin y_gate} [list xtail $pmos_margin [gate_y xtail bottom G D0] \
-                                  xsink_ref $nmos_margin [gate_y xsink_ref top] \
-                                  xtc_ref $pmos_margin [gate_y xtc_ref bottom] \
-                                  xfc_ref $nmos_margin [gate_y xfc_ref top]] {
-    set ring_exit [expr {[lindex [ring [string map {_ref _out} $inst] $margin] 2] + 0.3}]
-    hwire metal1 [atx $inst G] $ring_exit $y_gate 0.16
-    hwire metal1 $ring_exit $pin_x $y_gate
-    via1 $pin_x $y_gate
-}
-
-# pair strips 0 to 10 onto the tail, fold_ref and fold_out buses
-set strip0 [atx xin D0]
-set pitch [expr {[atx xin S1] - $strip0}]
-set gate_top [gate_y xin top G0 D0]
-set gate_bottom [gate_y xin bottom G0 D0]
-set y_sum [expr {$gate_top + 0.645}]
-set y_vref [expr {$gate_bottom - 0.645}]
-set y_pair_tail [expr {$pair_middle + 1.3}]
-set pair_exit [expr {$pair_right + 1.2}]
-foreach {y strips} [list $y_pair_tail {0 1 3 5 7 9 10} $y_fold_ref {2 8} $y_fold_out {4 6}] {
-    foreach k $strips {
-        set x [expr {$strip0 + $k * $pitch}]
-        pad metal1 $x $y 0.13
-        rect via1 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
-    }
-    hwire metal2 [expr {$strip0 + [lindex $strips 0] * $pitch - 0.25}] $pair_exit $y 0.4
-    via1 $pair_exit $y
-}
-
-# pair gates
-foreach k {3 4 5 6} {
-    vwire metal2 [atx xin G$k] $gate_top $y_sum 0.6
-}
-foreach k {1 2 7 8} {
-    vwire metal2 [atx xin G$k] $y_vref $gate_bottom 0.6
-}
-foreach k {0 9} {
-    vwire metal2 [atx xin G$k] $y_pair_tail $gate_top 0.6
-}
-hwire metal2 0 [expr {[atx xin G6] + 0.3}] $y_sum 0.4
-hwire metal2 0 [expr {[atx xin G8] + 0.3}] $y_vref 0.4
-
-# pair well and tail line
-hwire metal1 [expr {$pair_right - 0.6}] [expr {$pair_right + 0.65}] $pair_ring_top 0.16
-vwire metal1 [expr {$pair_right + 0.5}] $y_pair_tail $pair_ring_top
-hwire metal1 [expr {$pair_right + 0.35}] $tail_lane $y_pair_tail
-via1 $tail_lane $y_pair_tail
-vwire metal2 $tail_lane $y_pair_tail $y_tail 0.4
-via1 $tail_lane $y_tail
-
-# fold lines
-hwire metal1 $pair_exit [expr {max([atx xsink_ref D], [atx xfc_ref S])}] $y_fold_ref
-hwire metal1 $pair_exit [expr {max([atx xsink_out D], [atx xfc_out S])}] $y_fold_out
-
-# Metal3 and Metal4 appear only in the three stacks to the capacitor plates.
-
-# sum stack at the left edge
-stack 1.9 $y_sum 2 5
-rect metal5 1.3 [expr {$y_sum - 0.65}] 2.5 [expr {$cint_bottom + 1.0}]
-
-# Cint columns joined, bottom plates low and top plates high
-set unit_half [expr {28.85 / 2.0}]
-rect metal5 [expr {$cint_column0 + $unit_half}] [expr {$cint_row0 - 10.0}] \
-    [expr {$cint_column1 - $unit_half}] [expr {$cint_row0 - 8.0}]
-rect metal6 [expr {$cint_column0 + 10.0}] [expr {$cint_row0 + 36.65}] \
-    [expr {$cint_column1 - 10.0}] [expr {$cint_row0 + 38.65}]
-
-# vout from the top plates down to metal1
-rect metal6 [expr {$cint_column1 - 1.0}] [expr {$cload_y + $cload_height / 2.0}] \
-    [expr {$cint_column1 + 1.0}] [expr {$cint_row0 + 2.0}]
-rect metal6 [expr {$cint_column1 + 10.0}] [expr {$y_vout - 1.0}] \
-    [expr {$vout_stack_x + 0.9}] [expr {$y_vout + 1.0}]
-stack $vout_stack_x $y_vout 1 6
-hwire metal1 $vout_stack_x $pin_x $y_vout
-via1 $pin_x $y_vout
-
-# Cload bottom plate to vss
-set x [expr {$cload_x - 1.4}]
-rect metal5 [expr {$x - 0.65}] $cload_y [expr {$cload_x + 1.0}] [expr {$cload_y + 1.3}]
-stack $x [expr {$cload_y + 0.65}] 1 5
 
 # ports in subcircuit order
-box 0.2um [expr {$height - 1.8}]um [expr {$width - 0.2}]um [expr {$height - 0.2}]um
-label vdda c metal1
-port make
-box 0.2um 0.2um [expr {$width - 0.2}]um 1.8um
-label vss c metal1
-port make
-edgepin sum 0 1.2 $y_sum
-edgepin vref 0 1.2 $y_vref
-edgepin vout [expr {$width - 1.2}] $width $y_vout
-edgepin vbn [expr {$width - 1.2}] $width [gate_y xsink_ref top]
-edgepin vbp [expr {$width - 1.2}] $width [gate_y xtail bottom G D0]
-edgepin vcn [expr {$width - 1.2}] $width [gate_y xfc_ref top]
-edgepin vcp [expr {$width - 1.2}] $width [gate_y xtc_ref bottom]
+terminal vdda metal1 0 [expr {$height - $rail}] $width $height
+terminal vss metal1 0 0 $width $rail
+terminal sum metal2 0 [expr {$busY(sum) - 0.2}] 1.0 [expr {$busY(sum) + 0.2}]
+terminal vref metal2 0 [expr {$busY(vref) - 0.2}] 1.0 [expr {$busY(vref) + 0.2}]
+foreach net {vout vbn vbp vcn vcp} {
+    set y $trackY($net)
+    via 1 [expr {$width - 0.5}] $y
+    terminal $net metal2 [expr {$width - 1.0}] [expr {$y - 0.2}] $width [expr {$y + 0.2}]
+}
 
 puts "integrator: $width x $height um"
 writeall force

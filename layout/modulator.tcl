@@ -15,9 +15,12 @@ proc center {instance port} {
     return [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
 }
 
-# Channel tracks below the cells, metal3, nearest the cells first. sum keeps
-# static neighbours, so that no switching net runs beside it.
-set tracks {vref sum vcn vcp vbn vbp vtn vtp q qb phi1 phi1b phi2 phi2b}
+# Channel tracks below the cells, metal3, nearest the cells first. A vss
+# shield runs between the bias lines and the switching nets, and another
+# between q and qb, because a q edge beside vtp put about 35 fC onto the
+# integrator's tail line, and from there onto vbp, in the first drawing.
+set tracks {vref sum vcn vcp vbn vbp vtn vtp shield_bias q shield_q qb phi1 phi1b phi2 phi2b}
+set shields {shield_bias shield_q}
 set trackPitch 1.0
 set cellsY [expr {2.0 + [llength $tracks] * $trackPitch + 1.0}]
 foreach net $tracks {
@@ -26,12 +29,13 @@ foreach net $tracks {
 
 # Cells in a row, each gap holding its metal2 verticals at a 1 um pitch:
 # nets of the cell on the left, then shared ones, then those of the right.
+# A vss vertical keeps qb off sum, and vref off phi1.
 set gaps {
-    left {vref sum}
-    integrator-comparator {vcn vcp vint vtn vtp vref phi1 phi1b}
-    comparator-dac {phi2 phi2b q qb sum vbn vbp}
+    left {vss vref sum}
+    integrator-comparator {vcn vcp vint vtn vtp vref vss phi1 phi1b}
+    comparator-dac {phi2 phi2b q qb vss sum vbn vbp}
     dac-bias {vtp vtn vcp vcn vbn}
-    right {vbp}
+    right {vbp vss}
 }
 set x 1.0
 foreach {gap nets} $gaps cell {integrator comparator dac bias {}} {
@@ -115,6 +119,7 @@ tap xbias vbp right vbp
 # verticals, each from its highest tap down to its channel track
 foreach key [array names verticalX] {
     lassign [split $key ,] gap net
+    if {$net eq "vss"} continue
     set x $verticalX($key)
     set low $reachLow($key)
     set high $reachHigh($key)
@@ -124,18 +129,56 @@ foreach key [array names verticalX] {
         lappend trackReach($net) $x
     }
     rect metal2 [expr {$x - 0.2}] [expr {$low - 0.2}] [expr {$x + 0.2}] [expr {$high + 0.2}]
+    set spanLow($key) $low
+    set spanHigh($key) $high
 }
 
-# channel tracks, out to the ports at the left edge
+# The inner nets are labelled, so that a deck can set or probe them on the
+# extraction as on the schematic (v(xmodulator.vint)).
+foreach net {vint vtn vtp} {
+    set x $verticalX(integrator-comparator,$net)
+    set y [expr {($spanLow(integrator-comparator,$net) + $spanHigh(integrator-comparator,$net)) / 2.0}]
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    label $net c metal2
+}
+
+# A vss vertical spans its neighbours and drops onto the vss rail. In the
+# outer gaps it ties the shield tracks.
+set railY [expr {$cellsY + 1.0}]
+foreach key [array names verticalX *,vss] {
+    lassign [split $key ,] gap net
+    set x $verticalX($key)
+    set low $railY
+    set high $railY
+    foreach other [array names spanLow $gap,*] {
+        set low [expr {min($low, $spanLow($other))}]
+        set high [expr {max($high, $spanHigh($other))}]
+    }
+    if {$gap in {left right}} {
+        foreach shield $shields {
+            climb $x $trackY($shield) 2 3
+            lappend trackReach($shield) $x
+            set low [expr {min($low, $trackY($shield))}]
+        }
+    }
+    via 1 $x $railY
+    rect metal2 [expr {$x - 0.2}] [expr {$low - 0.2}] [expr {$x + 0.2}] [expr {$high + 0.2}]
+    lappend railReach $x
+}
+
+# channel tracks, out to the ports at the left edge; the shields span the
+# channel between their two ties
 foreach net $tracks {
     set y $trackY($net)
-    rect metal3 0 [expr {$y - 0.15}] [expr {[tcl::mathfunc::max {*}$trackReach($net)] + 0.15}] [expr {$y + 0.15}]
+    set left [expr {$net in $shields ? [tcl::mathfunc::min {*}$trackReach($net)] - 0.15 : 0}]
+    rect metal3 $left [expr {$y - 0.15}] [expr {[tcl::mathfunc::max {*}$trackReach($net)] + 0.15}] [expr {$y + 0.15}]
 }
 
 # vss joins the bottom rails, vdda the top rails through straps to a rail
 # above the tallest cell
 set railTop [tcl::mathfunc::max {*}[lmap cell {integrator comparator dac bias} {set cellTop($cell)}]]
-rect metal1 $cellLeft(integrator) $cellsY $cellRight(bias) [expr {$cellsY + 2.0}]
+rect metal1 [expr {min($cellLeft(integrator), [tcl::mathfunc::min {*}$railReach] - 0.5)}] $cellsY \
+    [expr {max($cellRight(bias), [tcl::mathfunc::max {*}$railReach] + 0.5)}] [expr {$cellsY + 2.0}]
 rect metal1 $cellLeft(integrator) [expr {$railTop - 2.0}] $cellRight(bias) $railTop
 foreach cell {integrator comparator bias} {
     set middle [expr {($cellLeft($cell) + $cellRight($cell)) / 2.0}]

@@ -126,7 +126,7 @@ lappend problems {*}[expect_lines $output {
     conveyor ""
         "allotted 8 uA, worst 7.2 uA at tt, within"
     "modulator core" "integrator, comparator, DAC"
-        "allotted 34.5 uA, worst 36.1 uA at tt, over"
+        "allotted 26 uA, worst 36.1 uA at tt, over"
     "clock generator" ""
         "allotted 6 uA, worst 4.9 uA at tt, within"
     "whole channel" ""

@@ -116,10 +116,15 @@ noise estimate and the plots.
 
 The IREF pin is the DAC's diode on vbn, so the channel ties its iref pin to
 the modulator's and the conveyor's vbn. Every analog device is an sg13_hv MOS,
-an rsil or a cap_cmim from the PDK. The unit current source is 0.25 uA: an nMOS
-of 1.5u/20u on vbn or a pMOS of 2.25u/15u (DAC) or 3u/20u (bias lines) on vbp.
-The blocks that stay schematic (conveyor, clkgen, level_down and the channel's
-own wiring) carry estimated wire loads as the PDK's `cparasitic`.
+an rsil or a cap_cmim from the PDK. Every MOS lies inside the range that the
+header of the kit's model card gives (L 0.45 to 10 um for nMOS, 0.40 to 10 um
+for pMOS, W 0.30 to 10 um a finger): a longer device is a series stack of
+separate instances, a wider one has fingers, and `tests/device_range_test.tcl`
+checks every netlist and testbench. The unit current source is 0.25 uA: an
+nMOS of two 1.5u/10u halves in series on vbn, or a pMOS of two 2.25u/7.5u
+(DAC) or 3u/10u (bias lines) halves on vbp. The blocks that stay schematic
+(conveyor, clkgen, level_down and the channel's own wiring) carry estimated
+wire loads as the PDK's `cparasitic`.
 
 The design is explained in the Design notes, and the reviews of its
 architecture and of the changed DAC in the Design review. Runs made outside
@@ -130,11 +135,13 @@ chain inputs) are recorded in Runs outside CI. All three are in doc/.
 
 The modulator core is drawn: the integrator, the comparator with its latches,
 the DAC and the bias, each by a short Magic script in layout/ that places the
-PDK's device generators and wires them by hand (three of them share a small
+PDK's device generators and wires them by hand (four of them share a small
 file of drawing helpers, layout/draw.tcl), and the modulator top, which
-places the four in a row and wires them over a channel below. `make layout`
-draws them into build/layout/. The DAC's unit arrays are common-centroid
-(unit maps in the design notes).
+places the four in a row and wires them over a channel below. A stacked
+device is drawn as fingers of one generator device around its shared inner
+strip. In the modulator's channel, vss tracks keep q and qb off the bias
+lines and the summing node. `make layout` draws them into build/layout/. The
+DAC's unit arrays are common-centroid (unit maps in the design notes).
 
 ![core layout](doc/core_layout.png)
 
@@ -158,6 +165,7 @@ make convert IIN=0.5u               # the whole channel on transistors at typica
 make convert-model IIN=0.5u CORNER=tt   # the model, its parameters from block runs at CORNER: 12-bit code of a 4096-clock frame
 make test                           # what CI runs
 make crossings                      # the runs that Runs outside CI records
+make balance                        # charge-balance densities and the wired DAC charges, outside CI
 make plots                          # the datasheet's plots, after make test
 make flow                           # the logic through the stock OpenROAD flow into build/flow
 ```
@@ -168,17 +176,22 @@ clocks. `make convert-model` runs the model bench at one corner: its block
 runs (about a minute of CPU), the 41-step INL and the offset, and one
 4096-clock conversion at IIN, whose code it prints last.
 
+`make plots` installs matplotlib and Pillow, which the plot script imports,
+from PyPI into a virtual environment under build/plots/ the first time.
+
 `make test` builds the logic for d_cosim and the layouts, runs the
-error-budget tests, the model's tests and the decimator's cosim test, runs
+device-range test, the DAC start-state test, the error-budget tests, the
+model's tests and the decimator's cosim test, runs
 `signoff run` on `signoff/mahcurrentadc.toml` and `signoff/modulator.toml`,
 and checks the first run's results against the error budget. `.ci/run`
 installs what is missing, calls `make test` and prints `signoff/pending`.
 
 The limits in `signoff/mahcurrentadc.limits.toml` are the specification's and
 are never edited here. Project rows of our own (budget shares, the open-pin
-margin, the conveyor's copy linearity and load cascode, the DAC's pulse
-charges, the clock gap, the power-up conversion) are in
-`signoff/mahcurrentadc.toml`.
+margin, the conveyor's copy linearity and load cascode, the integrator's
+output current and summing-node excursion, the DAC's pulse charges alone and
+inside the modulator, the comparator's Q stretch, the clock gap, the power-up
+conversion) are in `signoff/mahcurrentadc.toml`.
 
 ## Error budget
 

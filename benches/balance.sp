@@ -25,30 +25,35 @@ bideal ideal 0 v = 0.5 * (1 + {iin} / 1.25e-6)
 .option method=trap reltol=1e-4 klu rshunt=1e12
 .control
 save v(xchannel.q_analog) v(xchannel.xmodulator.vint) v(xchannel.sum) v(vdda) v(ideal)
-tran 20n 281u 0 20n
+tran 20n 284u 0 20n
 
 * Every charge into the summing node ends on Cint, so over N clocks
 * N T Iin = (2 count - N) Iref T + Cint (dvint - dsum).
 * The DAC holds its state from just after a falling CLK edge (integer
 * microseconds) to just after the next, and each frame ends in the middle
 * of a clock whose state is that of the clock where it starts, so that the
-* two half clocks make one whole one. The first such start after 12
-* settling clocks is taken.
-let frame = 256
+* two half clocks make one whole one. The first start after 12 settling
+* clocks with a frame of 256 to 263 clocks that ends in the same state is
+* taken: a zero input may hold a pattern of three or more clocks.
 let half = v(vdda)[0] / 2
-let states = vector(frame + 20)
+let states = vector(283)
 let k = 0
-while k lt frame + 20
+while k lt 283
   let t_mid = (k + 0.5) * 1e-6
   meas tran q_mid find v(xchannel.q_analog) at = $&t_mid
   let states[k] = q_mid gt half
   let k = k + 1
 end
 let start = 12
+let frame = 256
 while states[start] ne states[start + frame]
-  let start = start + 1
+  let frame = frame + 1
+  if frame gt 263
+    let frame = 256
+    let start = start + 1
+  end
   if start gt 19
-    echo "balance: no frame with equal end states"
+    echo "balance: no frame of 256 to 263 clocks with equal end states"
     quit 1
   end
 end
@@ -70,7 +75,7 @@ let correction = cint * ((vint_end - vint_start) - (sum_end - sum_start)) / (2 *
 let density_count = count / frame
 let density_balance = density_count + correction
 let density_ideal = v(ideal)[0]
-let error_lsb = 4096 * (density_balance - density_ideal)
-print start count density_count density_balance density_ideal error_lsb
+let deviation_lsb = 4096 * (density_balance - density_ideal)
+print start frame count density_count density_balance density_ideal deviation_lsb
 .endc
 .end

@@ -12,6 +12,10 @@ itest 0 sum dc 0 ac 1
 xsum_load sum 0 cparasitic c=60f
 xcmp_load vint 0 cparasitic c=30f
 
+* The extracted integrator's operating point at ss_cold does not converge
+* from zero; the loop holds both nodes near VREF.
+.nodeset v(vint)=1.2 v(sum)=1.2
+
 .control
 * vint swung 0.4 V either way through the 1 GOhm
 dc itest -0.4n 0.4n 0.4n

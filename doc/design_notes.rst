@@ -627,6 +627,28 @@ allows 0.36 ns. No resizing was kept, since none meets that and each moved
 the comparator's drawn rows. A DAC drive whose edges both come from one
 sharp clock edge is needed, and stands in ``signoff/pending``.
 
+Integrator's operating point at ss_cold
+---------------------------------------
+The first CI run of the restacked design (commit fbc7d9f) stopped the
+model's integrator run at ss_cold: ngspice found no operating point of the
+extracted integrator for its AC analysis, so the model bench failed there,
+the inl and agreement rows at ss_cold had no figure, and the planted fault
+in the conveyor's mirror was reported as failing without the fault too.
+The integrator's loop through the 1 GOhm resistor holds vint and the summing
+node near VREF, and ``benches/model_integrator.sp`` now gives both as a
+``.nodeset`` at 1.2 V. The model bench then ran at ss_cold (inl 1.2 LSB,
+offset at 85 C 1.43 nA, ``signoff sim ... model --corner ss_cold``).
+
+Balance frames at zero input
+----------------------------
+The first ``balance`` deck looked for a 256-clock frame whose two ends sit
+in the same DAC state among the starts 12 to 19. At zero input and ss_cold
+none of those eight frames had equal ends, and the run gave no figure. It
+now also tries frames of 257 to 263 clocks for each start, within a run
+3 us longer. Its deviation from the ideal density was first printed as
+``error_lsb``, a line that the retry loop reads as an ngspice error; it is
+``deviation_lsb`` now.
+
 Unit maps of the drawn core
 ---------------------------
 The DAC's units stand in two columns, read here from the bottom. Each unit

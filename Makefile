@@ -7,7 +7,7 @@ LAYOUT_CELLS := bias integrator comparator dac modulator
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all build layout flow crossings balance convert convert-model unit-test signoff budget budget-check test plots clean
+.PHONY: all build layout flow crossings balance convert convert-model unit-test signoff budget budget-check test plots sensor-map clean
 
 all: build
 
@@ -139,6 +139,23 @@ plots: build/plots/venv/installed
 	signoff sim $(CONFIG) conveyor_noise --corner tt,ss_cold,ff_hot -j 2 \
 		--out build/plots/conveyor_noise > build/plots/conveyor_noise.log 2>&1 || { tail -20 build/plots/conveyor_noise.log; exit 1; }
 	$(PLOT_PYTHON) doc/plot_results.py --pm-inputs=$(PM_INPUTS)
+
+# Phase margin of the conveyor over the sensor's Rs and Cdl at the worst corner
+# of a coarse grid, outside CI (no row reads the bench). About 500 runs of a
+# few seconds each.
+SENSOR_MAP_CORNER ?= ff_hot
+SENSOR_MAP_INPUTS := 10n,-1u
+SENSOR_MAP_RS := 10,18,32,56,100,180,320,560,1k,1.8k,3.2k,5.6k,10k
+SENSOR_MAP_CDL := 1n,2.2n,4.7n,10n,22n,47n,100n,220n,470n,1u,2.2u,4.7u,10u,22u,47u,100u,220u,470u,1m
+SENSOR_MAP_OUT ?= build/sensor_map
+
+sensor-map: layout build/plots/venv/installed
+	mkdir -p $(SENSOR_MAP_OUT)
+	signoff sim $(CONFIG) sensor_map --corner $(SENSOR_MAP_CORNER) --at iin=$(SENSOR_MAP_INPUTS) \
+		--at rs=$(SENSOR_MAP_RS) --at cdl=$(SENSOR_MAP_CDL) -j 2 \
+		--out $(SENSOR_MAP_OUT) > $(SENSOR_MAP_OUT)/map.log 2>&1 || { tail -20 $(SENSOR_MAP_OUT)/map.log; exit 1; }
+	$(PLOT_PYTHON) doc/plot_sensor_map.py --runs $(SENSOR_MAP_OUT)/spec/sensor_map --corner $(SENSOR_MAP_CORNER) \
+		--inputs=$(SENSOR_MAP_INPUTS) --rs=$(SENSOR_MAP_RS) --cdl=$(SENSOR_MAP_CDL)
 
 clean:
 	rm -rf build

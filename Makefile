@@ -150,10 +150,10 @@ SENSOR_MAP_CDL := 1n,2.2n,4.7n,10n,22n,47n,100n,220n,470n,1u,2.2u,4.7u,10u,22u,4
 SENSOR_MAP_OUT ?= build/sensor_map
 
 sensor-map: layout build/plots/venv/installed
-	mkdir -p $(SENSOR_MAP_OUT)
+	mkdir -p $(dir $(SENSOR_MAP_OUT))
 	signoff sim $(CONFIG) sensor_map --corner $(SENSOR_MAP_CORNER) --at iin=$(SENSOR_MAP_INPUTS) \
 		--at rs=$(SENSOR_MAP_RS) --at cdl=$(SENSOR_MAP_CDL) -j 2 \
-		--out $(SENSOR_MAP_OUT) > $(SENSOR_MAP_OUT)/map.log 2>&1 || { tail -20 $(SENSOR_MAP_OUT)/map.log; exit 1; }
+		--out $(SENSOR_MAP_OUT) > $(SENSOR_MAP_OUT).log 2>&1 || { tail -20 $(SENSOR_MAP_OUT).log; exit 1; }
 	$(PLOT_PYTHON) doc/plot_sensor_map.py --runs $(SENSOR_MAP_OUT)/spec/sensor_map --corner $(SENSOR_MAP_CORNER) \
 		--inputs=$(SENSOR_MAP_INPUTS) --rs=$(SENSOR_MAP_RS) --cdl=$(SENSOR_MAP_CDL)
 

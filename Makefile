@@ -7,7 +7,7 @@ LAYOUT_CELLS := bias integrator comparator dac modulator
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all build layout flow crossings balance convert convert-model unit-test signoff budget budget-check test plots sensor-map clean
+.PHONY: all build layout flow crossings balance inl conversion convert convert-model unit-test signoff budget budget-check test plots sensor-map clean
 
 all: build
 
@@ -59,6 +59,28 @@ balance: build
 	signoff sim $(CONFIG) dac_pulse_wired --corner ss_cold,ff_hot \
 		--out build/balance/wired > build/balance/wired.log 2>&1 || { tail -20 build/balance/wired.log; exit 1; }
 	grep -h "^balance\|^dac_pulse_wired" build/balance/channel.log build/balance/wired.log
+
+# The whole channel's charge-balance densities at nine inputs and each of
+# the three corners, with the model's at the same inputs, and their INL
+# after an endpoint fit; and 4096-clock conversions at tt on transistors and
+# on the model from the same start. Both are recorded in Runs outside CI.
+INL_CORNERS ?= tt,ss_cold,ff_hot
+INL_INPUTS := -1u,-0.75u,-0.5u,-0.25u,0,0.25u,0.5u,0.75u,1u
+CONVERSION_INPUTS ?= 0,1u
+
+inl: build
+	mkdir -p build/inl
+	signoff sim $(CONFIG) balance --corner $(INL_CORNERS) --at iin=$(INL_INPUTS) \
+		--out build/inl/channel > build/inl/channel.log 2>&1 || { tail -20 build/inl/channel.log; exit 1; }
+	signoff sim $(CONFIG) model_balance --corner $(INL_CORNERS) \
+		--out build/inl/model > build/inl/model.log 2>&1 || { tail -20 build/inl/model.log; exit 1; }
+	tclsh benches/inl_table.tcl build/inl/channel build/inl/model
+
+conversion: build
+	mkdir -p build/conversion
+	signoff sim $(CONFIG) conversion --corner tt --at iin=$(CONVERSION_INPUTS) \
+		--out build/conversion > build/conversion.log 2>&1 || { tail -20 build/conversion.log; exit 1; }
+	grep "^conversion" build/conversion.log
 
 # picture of the drawn core for the documents
 doc/core_layout.png: build/layout/modulator/modulator.mag doc/plot_layout.py

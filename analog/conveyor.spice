@@ -32,6 +32,11 @@ xlcasc_d vcload vcload vdda vdda sg13_hv_pmos w=1u l=5u                   $ mode
 xlcasc_ia vcload vbn lcasc_i_mid vss sg13_hv_nmos w=1.5u l=10u            $ unit, drain half
 xlcasc_ib lcasc_i_mid vbn vss vss sg13_hv_nmos w=1.5u l=10u               $ unit, source half
 
+* The resistor across the load mirror's drains cuts the amplifier's DC gain to about
+* 1300, so its pole moves up to 2e4 rad/s and a sensor with a few uF and tens of
+* Ohm crosses over where the amplifier is flat instead of integrating.
+xgain_r load_mid_ref load_mid_we vss rsil w=0.5u l=1425u $ 20 kOhm
+
 * gate node capacitance, sets GBW
 xcgate gn vss cap_cmim w=25.8u l=25.8u                  $ 1 pF
 

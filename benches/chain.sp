@@ -1,40 +1,26 @@
 whole channel converting a DC sensor current
-.include benches/iref.inc
-.include analog/modulator.spice
-.include analog/channel.spice
-
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-vref_src vref_src 0 1.2
-rref vref_src vref 100
-
-.include benches/randles.inc
-
-.include benches/clock.inc
-
-xchannel vdda vddd 0 we vref vbn clk q channel
-xwire_q q 0 cparasitic c=20f
-
-.include benches/decimator_frame.inc
-bideal ideal 0 v = 0.5 * (1 + {iin} / 1.25e-6)
-.ic v(xchannel.xmodulator.vint)=1.2 v(xchannel.sum)=1.2
-* The operating point of the class-AB loop is found only from near its solution;
-* without these hints ngspice falls back to a transient start at ss_cold.
-.nodeset v(xchannel.xconveyor.gn)=2.1 v(xchannel.xconveyor.gp)=0.5 v(xchannel.xconveyor.shift)=1.25
+.include benches/channel_bench.inc
 
 .param iin = 0
 * The trapezoidal method carries the slave latch's flip, 11 to 25 ns after
-* a CLK edge, more often than gear. The decimator's bridges cut trtol to 1,
-* and runs with 2 or 3 stopped more often. run_deck.tcl runs a stopped deck
-* again with other maximum steps.
+* a CLK edge, more often than gear. A 10 ns maximum step stopped less often
+* than 25 ns; run_deck.tcl runs a stopped deck again at 5 ns and 2 ns.
 .option method=trap reltol=1e-3 klu rshunt=1e12
 .control
-save v(dec_code) v(ideal) v(xchannel.xmodulator.vint) v(xchannel.q_analog) v(vdda)
-tran 25n 267.9u
-let code = v(dec_code)[length(v(dec_code)) - 1]
-if code < 0
-  echo "chain: no frame was stored"
-  quit 1
+save v(ideal) v(xchannel.xmodulator.vint) v(xchannel.q_analog) v(q) v(vdda) v(vddd)
+tran 25n 267.9u 0 10n
+
+* The ones of q at the rising CLK edges (k + 0.5 us) that the decimator
+* samples, over the 256 clocks after 12 settling clocks. The decimator
+* itself runs in chain_logic.sp.
+let threshold = v(vddd)[0] / 2
+let code = 0
+let k = 12
+while k lt 268
+  let t_sample = (k + 0.5) * 1e-6
+  meas tran q_sample find v(q) at = $&t_sample
+  let code = code + (q_sample gt threshold)
+  let k = k + 1
 end
 let density = code / 256
 let density_error = abs(density - v(ideal)[0])

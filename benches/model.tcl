@@ -55,5 +55,7 @@ puts [format "inl_lsb = %.3f" $inl]
 puts [format "offset_na = %.4f" [expr {1e9 * abs($offset)}]]
 puts [format "offset_signed_na = %.4f" [expr {1e9 * $offset}]]
 if {$single ne ""} {
-    puts "code = [dict get [lindex $results 42] code]"
+    set conversion [lindex $results 42]
+    puts [format "balance_density = %.6f" [balance_density $conversion]]
+    puts "code = [dict get $conversion code]"
 }

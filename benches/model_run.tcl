@@ -18,7 +18,9 @@ proc compile_model {binary} {
 
 # Runs conversions, each a list of input current, settling clocks, frame
 # clocks, starting vint and DAC state, and returns one dict per conversion
-# with iin, code, ones, vint_start and vint_end.
+# with iin, code, ones, vint_start, vint_end and the balance's frame:
+# balance_start, balance_frame, balance_ones and balance_volts, the change
+# of the voltage across Cint over it.
 proc run_model {binary parameters conversions runs} {
     set channel [open $runs w]
     foreach conversion $conversions {
@@ -33,7 +35,7 @@ proc run_model {binary parameters conversions runs} {
     foreach line [split $output \n] {
         if {[string match "conversion *" $line]} {
             set fields [lrange [regexp -all -inline {\S+} $line] 2 end]
-            if {[llength $fields] != 10} {
+            if {[llength $fields] != 18} {
                 fail "cannot read the model's line: $line"
             }
             lappend results $fields
@@ -45,6 +47,16 @@ proc run_model {binary parameters conversions runs} {
         fail "the model made [llength $results] of [llength $conversions] conversions"
     }
     return $results
+}
+
+# Density from the charge balance of a frame of N clocks, whose ends sit in
+# the middle of clocks of the same DAC state: every charge into the summing
+# node ends on Cint, so N T Iin = (2 count - N) Iref T + Cint dV, where dV is
+# the change of vint - vsum. Cint and Iref are taken at their nominal values.
+proc balance_density {result} {
+    set frame [dict get $result balance_frame]
+    return [expr {([dict get $result balance_ones]
+        + 5e-12 * [dict get $result balance_volts] / (2 * 1e-6 * 1.25e-6)) / double($frame)}]
 }
 
 # The DAC state that the chain printed as dac_start, where the model starts.

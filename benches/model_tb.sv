@@ -2,8 +2,8 @@
 
 // Conversions of the channel model, one a line of the file given by +runs=PATH:
 // input current, settling clocks, frame clocks, starting vint and DAC state.
-// Each prints its decimator code, its count of ones and vint at the frame's
-// first decision and after its last.
+// Each prints its decimator code, its count of ones, vint at the frame's
+// first decision and after its last, and the frame of its charge balance.
 module model_tb;
 
     logic clk = 1'b0;
@@ -35,6 +35,11 @@ module model_tb;
     integer settle, frame, ones;
     real vint_start, vint_end;
 
+    // DAC state and the voltage across Cint in the middle of each clock
+    logic states [];
+    real cint_volts [];
+    integer balance_start, balance_frame, balance_ones;
+
     initial begin
         if (!$value$plusargs("runs=%s", path))
             $fatal(1, "model_tb: no +runs=PATH given");
@@ -61,21 +66,46 @@ module model_tb;
             @(posedge clk);
             rst <= 1'b0;
             ones = 0;
+            states = new[frame + 17];
+            cint_volts = new[frame + 17];
             // vint is read half a clock after the decisions that it follows
-            for (int k = 1; k <= frame; k++) begin
+            for (int k = 1; k <= frame + 16; k++) begin
                 if (k == frame)
                     sto <= 1'b1;
                 @(posedge clk);
-                ones += q;
+                if (k == frame)
+                    sto <= 1'b0;
+                if (k <= frame)
+                    ones += q;
                 if (k == 1)
                     vint_start = dut.integrator.vint;
+                if (k == frame + 1)
+                    vint_end = dut.integrator.vint;
+                states[k] = q;
+                cint_volts[k] = dut.vint_at($realtime * 1e-9)
+                    - dut.integrator.summing_node_at(dut.vint_at($realtime * 1e-9));
             end
-            sto <= 1'b0;
-            @(posedge clk);
-            vint_end = dut.integrator.vint;
 
-            $display("conversion %0d iin %g code %0d ones %0d vint_start %.9f vint_end %.9f",
-                index, iin, code, ones, vint_start, vint_end);
+            // The balance's frame runs from the middle of one clock to the
+            // middle of a clock in the same DAC state, so that its two half
+            // clocks make one whole one: the first start of the first 8 with
+            // a frame of frame to frame + 7 clocks.
+            balance_frame = 0;
+            for (int start = 1; start <= 8 && balance_frame == 0; start++)
+                for (int length = frame; length <= frame + 7 && balance_frame == 0; length++)
+                    if (states[start] == states[start + length]) begin
+                        balance_start = start;
+                        balance_frame = length;
+                    end
+            if (balance_frame == 0)
+                $fatal(1, "model_tb: no balance frame with equal end states in conversion %0d", index);
+            balance_ones = 0;
+            for (int k = balance_start; k < balance_start + balance_frame; k++)
+                balance_ones += states[k];
+
+            $display("conversion %0d iin %g code %0d ones %0d vint_start %.9f vint_end %.9f balance_start %0d balance_frame %0d balance_ones %0d balance_volts %.12f",
+                index, iin, code, ones, vint_start, vint_end, balance_start, balance_frame,
+                balance_ones, cint_volts[balance_start + balance_frame] - cint_volts[balance_start]);
             index++;
         end
         $finish;

@@ -6,15 +6,22 @@ short benches at the crossings of the specification's ranges, the DAC's
 mismatch when cold, the power-up orders, the over-range recovery and more
 inputs of the whole chain at typical. It writes its logs to build/crossings/.
 The figures below were read from those logs, one by one, after the run made
-on commit e7af89b (38.6 minutes of CPU, 10.7 minutes on 8 cores). Blocks
-that are drawn (integrator, comparator, DAC, bias, modulator) ran as their
-extracted netlists; the conveyor, the clock generator and the level-down
-ran as schematics.
+on commit ba03433, the restacked design with every device inside the model
+card's range. Its CPU time was not measured; it took 38 minutes on 8 cores
+while other runs shared them. Blocks that are drawn (integrator,
+comparator, DAC, bias, modulator) ran as their extracted netlists; the
+conveyor, the clock generator and the level-down ran as schematics. ``make
+balance`` (below) records the whole channel's charge-balance densities and
+the DAC's charges inside the modulator.
 
-Every row below meets. The only miss of the first run of these crossings
-(a non-overlap gap of 7.9 ns at fast devices, -40 C and 3.6 V) was mended
-before this run; the design notes give the cause and the fix, and the case
-is now the CI row ``clkgen_gap_cold_high``.
+Every row of the crossings meets except the DAC's imbalance sigma at ff,
+-40 C and 3.6 V (1.06 % against 1 %), and the same sigma at ss_cold (1.007 %)
+in the cold run. The specification judges that row at typical only, where
+it reads 0.92 % on the extraction; the sigma rose with the restack and
+stands in ``signoff/pending`` (dac_sigma_stacks). The miss of the first run
+of these crossings (a non-overlap gap of 7.9 ns at fast devices, -40 C and
+3.6 V) was mended earlier; the design notes give the cause and the fix, and
+the case is now the CI row ``clkgen_gap_cold_high``.
 
 Crossings
 ---------
@@ -44,29 +51,31 @@ is the ss_cold corner that CI runs.
 figure (row, limit)                          ff_hot_low   ss_bcs      ff_wcs  ss_hot  ff_cold     meets
                                                                               _low    _high
 ===========================================  ===========  ==========  ======  ======  ==========  ============
-conveyor offset sigma, 30 samples, mV (3)    1.61         1.61        1.61    1.62    1.61        yes
-WE shift, mV (2)                             0.021        0.019       0.016   0.024   0.014       yes
-conveyor PM, worst of 4 inputs, deg (50)     68.5         72.8        71.2    63.7    79.0        yes
-conveyor PM, WE pin open, deg (30)           45.3         44.8        54.8    53.7    45.5        yes
-conveyor GBW, 1e7 rad/s (2 to 5)             2.75         3.03        2.63    2.20    3.70        yes
-conveyor branch gain error, % (0.5)          0.021        0.011       0.012   0.016   0.010       yes
-conveyor branch gain difference, % (0.15)    0.015        0.001       0.003   0.007   0.002       yes
-conveyor copy INL, LSB (1)                   0.125        0.010       0.038   0.066   0.015       yes
-conveyor load cascode Vsd, mV (150)          491          965         1077    380     1364        yes
-conveyor offset current, nA (0.2)            0.038        0.009       0.011   0.028   0.009       yes
-integrator PM, deg (60)                      84.3         85.4        86.1    86.0    85.2        yes
-DAC imbalance, % (2)                         0.30         0.50        0.59    0.24    0.83        yes
-DAC imbalance sigma, 30 samples, % (1)       0.49         0.52        0.54    0.47    0.60        yes
-DAC current against 1.25 uA, % (1)           0.64         0.65        0.78    0.52    0.90        yes
-DAC +Iref pulse charge, fC (+-0.9)           -0.42        -0.53       -0.47   -0.47   -0.57       yes
-DAC -Iref pulse charge, fC (+-0.9)           0.042        0.055       0.081   0.072   0.072       yes
-DAC pulse pair charge, fC (+-0.9)            -0.135       -0.177      -0.093  -0.167  -0.159      yes
-DAC run-length spread, nA (0.42)             0.167        0.207       0.166   0.174   0.219       yes
+conveyor offset sigma, 30 samples, mV (3)    1.37         1.37        1.37    1.37    1.36        yes
+WE shift, mV (2)                             0.021        0.020       0.017   0.025   0.015       yes
+conveyor PM, worst of 4 inputs, deg (50)     68.2         72.6        71.0    63.5    78.9        yes
+conveyor PM, WE pin open, deg (30)           45.2         44.7        54.7    53.6    45.5        yes
+conveyor GBW, 1e7 rad/s (2 to 5)             2.70         2.98        2.58    2.17    3.62        yes
+conveyor branch gain error, % (0.5)          0.018        0.011       0.011   0.014   0.010       yes
+conveyor branch gain difference, % (0.15)    0.012        0.002       0.003   0.006   0.003       yes
+conveyor copy INL, LSB (1)                   0.100        0.013       0.036   0.051   0.025       yes
+conveyor load cascode Vsd, mV (150)          496          970         1082    384     1370        yes
+conveyor offset current, nA (0.2)            0.028        0.009       0.010   0.020   0.009       yes
+integrator PM, deg (60)                      79.2         80.3        81.9    81.9    79.2        yes
+DAC imbalance, % (2)                         0.32         0.55        0.64    0.25    0.92        yes
+DAC imbalance sigma, 30 samples, % (1)       0.85         0.90        0.95    0.81    1.06        no at ff_cold_high
+DAC current against 1.25 uA, % (1)           0.69         0.70        0.85    0.56    0.99        yes
+DAC +Iref pulse charge, fC (+-0.9)           -0.39        -0.56       -0.44   -0.49   -0.50       yes
+DAC -Iref pulse charge, fC (+-0.9)           0.13         0.25        0.21    0.13    0.34        yes
+DAC pulse pair charge, fC (+-0.9)            -0.120       -0.146      -0.072  -0.090  0.004       yes
+DAC run-length spread, nA (0.42)             0.137        0.158       0.123   0.196   0.089       yes
 bias start-up, us (100)                      10.9         10.9        10.9    10.9    10.9        yes
-non-overlap gap, smallest, ns (10)           13.6         16.9        15.7    20.9    12.9        yes
-non-overlap gap, largest, ns (40)            15.2         18.3        17.1    22.4    14.9        yes
+non-overlap gap, smallest, ns (10)           13.7         17.0        15.6    20.9    12.7        yes
+non-overlap gap, largest, ns (40)            15.3         18.0        16.8    22.6    14.0        yes
 comparator wrong decisions (0)               0            0           0       0       0           yes
-comparator delay, ns (no row)                25.1         30.1        30.0    35.3    25.9
+comparator delay, ns (no row)                24.6         28.8        26.5    35.4    23.3
+Q after the falling CLK edge, earliest, ns   32.6         34.6        34.3    44.8    26.1
+Q after the falling CLK edge, latest, ns     36.2         39.6        39.0    48.9    32.9
 ===========================================  ===========  ==========  ======  ======  ==========  ============
 
 The DAC sigma at ss_cold, where the design review estimated about 1 % from
@@ -74,8 +83,13 @@ the PDK's mismatch parameters, came from::
 
     signoff sim signoff/mahcurrentadc.toml dac_dc --corner ss_cold --samples 30
 
-It gave 0.567 % on the extracted DAC (row ``dac_imbalance_sigma``, at most
-1 %), with signed imbalances from -0.86 to 1.25 % over the 30 samples.
+It gave 1.007 % on the extracted DAC against the 1 % of the row
+``dac_imbalance_sigma`` (judged at typical), with signed imbalances from
+-2.15 to 2.96 % over the 30 samples; before the restack it was 0.567 %.
+Runs of 100 samples on the schematic at tt (``--samples 100 --schematic``)
+gave 0.727 % for the restacked DAC and 0.573 % for the DAC of commit
+be51987, so the rise is not a chance of the 30 draws. The design notes
+(Mismatch of stacked units) give the cause.
 
 Power-up
 --------
@@ -96,7 +110,9 @@ order                                                  ones  density error  meet
 =====================================================  ====  =============  =====
 
 The limit is the project row ``powerup_density`` (0.035, two counts of 64
-and the count's own 0.004).
+and the count's own 0.004). Each order stopped with "timestep too small" at
+the maximum steps of 25 and 20 ns and completed at 5 ns, the third attempt
+of ``run_deck.tcl``.
 
 Over-range
 ----------
@@ -115,15 +131,19 @@ and 0.02 of the ideal density.
 sign    vint at the step      clocks until vint is back     clocks until the
                               inside VREF +- 0.6 V          density is right
 ======  ====================  ============================  ===============
-+1      3.29 V (the rail)     25.6                          24
--1      0.024 V (the rail)    21.9                          21
++1      3.28 V (the rail)     25.5                          24
+-1      0.020 V (the rail)    21.7                          23
 ======  ====================  ============================  ===============
+
+The run at -1 completed at the third attempt of ``run_deck.tcl`` (20 ns
+maximum step) and the run at +1 at the fourth (5 ns); the earlier attempts
+stopped with "timestep too small".
 
 What sets the number: while the input is beyond Iref, the DAC removes only
 1.25 uA a clock, and Cint (5 pF) charges until the OTA's output rails. The
 summing node then leaves VREF as well (0.86 V at +1.5 uA and 1.95 V at
 -1.5 uA at the step, read in a copy of the bench that also saved the
-summing node and the WE current), so Cint holds 2.43 V and -1.93 V, about
+summing node and the WE current, on the design of commit e7af89b), so Cint holds 2.43 V and -1.93 V, about
 1.9 V and 1.6 V beyond the most it holds in normal conversion: 9.6 pC and
 7.9 pC. After the step the DAC removes that charge at 1.25 - 0.5 =
 0.75 uA, which alone would take 13 and 11 clocks. The sensor's current does
@@ -145,17 +165,18 @@ More inputs of the chain
     signoff sim signoff/mahcurrentadc.toml chain --corner tt --at iin=-0.75u,-0.25u,0.1u,0.25u,0.75u
 
 Each run converts a 256-clock frame after 12 settling clocks; the ideal code
-is 128 (1 + Iin / 1.25 uA). Every run completed at its first attempt, with
-no retry of ``run_deck.tcl``.
+is 128 (1 + Iin / 1.25 uA). The runs at -0.75 and +0.75 uA stopped with
+"timestep too small" at the deck's own 25 ns step and completed at the
+30 ns retry of ``run_deck.tcl``; the other three completed at once.
 
 =========  ====  ==========  =============  ====================
 input      code  ideal code  density error  integrator swing, V
 =========  ====  ==========  =============  ====================
--0.75 uA   51    51.2        0.0008         0.85 to 1.41
--0.25 uA   102   102.4       0.0016         0.73 to 1.47
-+0.1 uA    137   138.2       0.0048         0.82 to 1.59
-+0.25 uA   153   153.6       0.0023         0.86 to 1.60
-+0.75 uA   204   204.8       0.0031         0.99 to 1.64
+-0.75 uA   51    51.2        0.0008         0.85 to 1.34
+-0.25 uA   102   102.4       0.0016         0.77 to 1.49
++0.1 uA    136   138.2       0.0088         0.86 to 1.58
++0.25 uA   152   153.6       0.0063         0.90 to 1.61
++0.75 uA   204   204.8       0.0031         1.03 to 1.63
 =========  ====  ==========  =============  ====================
 
 All meet the density rows' 0.02. Inputs other than these, and 4096-clock

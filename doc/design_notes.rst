@@ -627,6 +627,35 @@ allows 0.36 ns. No resizing was kept, since none meets that and each moved
 the comparator's drawn rows. A DAC drive whose edges both come from one
 sharp clock edge is needed, and stands in ``signoff/pending``.
 
+Mismatch of stacked units
+-------------------------
+Each DAC unit kept its gate area when it became a stack of two halves
+(1.5u/20u into two 1.5u/10u, 2.25u/15u into two 2.25u/7.5u), so that its
+mismatch would stay where it was. It did not: 100 samples on the schematic
+at tt (``signoff sim signoff/mahcurrentadc.toml dac_dc --corner tt
+--samples 100 --schematic``) give an imbalance sigma of 0.727 % for the
+restacked DAC and 0.573 % for the DAC of commit be51987, and 30 samples
+read 0.92 % at tt on the extraction, 1.007 % at ss_cold and 1.06 % at ff,
+-40 C, 3.6 V (Runs outside CI), where the row allows 1 %.
+
+The kit draws delvto and factuo for each instance with a sigma over the
+square root of its own area, so each half draws 1.41 times the whole
+unit's sigma, and the two halves would average back to it only if they
+weighed alike in the current. They do not: with the upper half saturated
+and the lower one in its linear region, a square-law estimate gives the
+current's sensitivity as 0.71 to the drain-side half's threshold and 0.29
+to the source-side half's, a sigma 1.08 times the single device's; the
+runs show 1.27, so the upper half weighs more still near moderate
+inversion. The imbalance sigma is
+sqrt(0.45 (sigma_n^2 + sigma_p^2)) over the 5:4 groups, since the IREF
+diode's error reaches both polarities alike.
+
+In strong inversion a unit's relative current sigma falls as 1/L at a
+fixed current, so units of three 10 um halves would bring it to about
+0.5 %. That is a new DAC drawing with more inner nodes in each unit, and
+it is left for the drawing that the DAC's reference legs need
+(``signoff/pending``, dac_sigma_stacks).
+
 Integrator's operating point at ss_cold
 ---------------------------------------
 The first CI run of the restacked design (commit fbc7d9f) stopped the

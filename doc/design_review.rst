@@ -368,4 +368,25 @@ test or run.
      - The Makefile installs both into a virtual environment of its own
        under build/ before it plots.
      - ``make plots`` on a machine without them
+   * - R9
+     - The DAC imbalance sigma rose with the restack from 0.57 to 0.73 %
+       (100 samples, schematic, tt) at the same gate area, and its 30
+       samples read 1.007 % at ss_cold and 1.06 % at ff, -40 C, 3.6 V,
+       over the 1 % of its row, which the specification judges at tt
+       (0.92 % there on the extraction).
+     - medium
+     - Open: the units need more gate length than one stack of two
+       halves gives, which comes with the DAC's next drawing (design
+       notes, Mismatch of stacked units; ``signoff/pending``).
+     - ``dac_imbalance_sigma`` at tt in CI; the cold runs in Runs
+       outside CI
+   * - R10
+     - The model's integrator run found no operating point of the
+       extracted integrator at ss_cold, so the inl and agreement rows had
+       no figure there and the planted mirror fault read as failing
+       without the fault.
+     - high (CI red)
+     - ``benches/model_integrator.sp`` gives vint and the summing node at
+       VREF as a nodeset.
+     - the ``model`` bench at ss_cold in CI
 

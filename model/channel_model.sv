@@ -46,6 +46,32 @@ module channel_model (
         last_time = time_s;
     endtask
 
+    // vint at time_s along the held currents, for the frame's charge balance.
+    // It only reads the model, so that a read never changes a conversion.
+    function automatic real vint_at(input real time_s);
+        real v, from;
+        logic held;
+
+        v = integrator.vint;
+        from = last_time;
+        held = state;
+        if (pending && switch_time <= time_s) begin
+            v = v - current_at(held, v) * (switch_time - from) / integrator.cint;
+            v = v - dac.edge_charge(next_state, (switch_time - last_switch) / period)
+                / integrator.cint;
+            held = next_state;
+            from = switch_time;
+        end
+        return v - current_at(held, v) * (time_s - from) / integrator.cint;
+    endfunction
+
+    function automatic real current_at(input logic dac_state, input real v);
+        real v_sum;
+
+        v_sum = integrator.summing_node_at(v);
+        return conveyor.current(iin, v_sum) + dac.current(dac_state, v_sum);
+    endfunction
+
     // A restart on a falling edge stands for the transistor run's start: the
     // first decision comes one clock later, and the DAC holds start_state until
     // then, as if it had done so for a long time.

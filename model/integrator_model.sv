@@ -16,7 +16,11 @@ module integrator_model;
     // swing over the gain. The currents that it bends through the conveyor's
     // and the DAC's output conductance are the integrator's leak.
     function automatic real summing_node();
-        return vref + offset - (vint - vref) / gain;
+        return summing_node_at(vint);
+    endfunction
+
+    function automatic real summing_node_at(input real v);
+        return vref + offset - (v - vref) / gain;
     endfunction
 
     // current into the summing node, held for duration

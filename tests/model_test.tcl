@@ -83,6 +83,30 @@ foreach {sign plus minus} {+1 1.25625e-6 1.24375e-6 -1 1.24375e-6 1.25625e-6} {
     report "DAC imbalance $sign %, zero-input code moves by [format %.2f $expected]" $problems
 }
 
+# Charge balance with ideal parameters and the nominal Cint: over a 256-clock
+# frame the count alone is off by up to 1/256, the balance by nothing.
+set path [variant nominal_cint [dict create integrator_cint 5e-12]]
+set inputs {0.3173e-6 -0.3173e-6 0.8111e-6 -0.8111e-6}
+set results [run_model $binary $path [lmap iin $inputs {list $iin 12 256 1.2 0}] \
+    [file join $dir runs.txt]]
+set problems {}
+set count_misses 0
+foreach iin $inputs result $results {
+    set expected [expr {(1 + $iin / 1.25e-6) / 2}]
+    set density [balance_density $result]
+    if {abs($density - $expected) > 1e-6} {
+        lappend problems "balance density $density at $iin A, expected $expected"
+    }
+    set count [expr {[dict get $result balance_ones] / double([dict get $result balance_frame])}]
+    if {abs($count - $expected) > 1e-6} {
+        incr count_misses
+    }
+}
+if {$count_misses == 0} {
+    lappend problems "the count alone met every expected density, so the inputs test nothing"
+}
+report "charge balance, ideal parameters, +-0.3173 and +-0.8111 uA within 1e-6" $problems
+
 # A DAC of the wrong sign must fail the ideal check
 set path [variant wrong_sign [dict create dac_plus -1.25e-6 dac_minus -1.25e-6]]
 set problems {}

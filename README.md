@@ -166,6 +166,8 @@ make convert-model IIN=0.5u CORNER=tt   # the model, its parameters from block r
 make test                           # what CI runs
 make crossings                      # the runs that Runs outside CI records
 make balance                        # charge-balance densities and the wired DAC charges, outside CI
+make inl                            # the transistors' INL at nine inputs and three corners, beside the model's
+make conversion                     # 4096-clock conversions at tt on transistors and on the model
 make plots                          # the datasheet's plots, after make test
 make flow                           # the logic through the stock OpenROAD flow into build/flow
 ```
@@ -175,6 +177,13 @@ generator and level-down, extracted core), about 5 minutes of CPU for 268
 clocks. `make convert-model` runs the model bench at one corner: its block
 runs (about a minute of CPU), the 41-step INL and the offset, and one
 4096-clock conversion at IIN, whose code it prints last.
+
+`make inl` runs the whole channel at nine inputs from -1 to +1 uA at tt,
+ss_cold and ff_hot (27 runs of about 10 minutes of CPU each) and prints the
+charge-balance densities, their INL after an endpoint fit in LSB of 12
+bits and the model's at the same inputs. `make conversion` runs two
+4096-clock conversions at tt, at 0 and +1 uA (over an hour of CPU each),
+and compares their codes with the model's from the same start.
 
 `make plots` installs matplotlib and Pillow, which the plot script imports,
 from PyPI into a virtual environment under build/plots/ the first time.

@@ -12,6 +12,9 @@ if {![info exists env(SIGNOFF_IIN)] || $env(SIGNOFF_IIN) eq ""} {
 }
 set iin [spice_number $env(SIGNOFF_IIN)]
 set frame 4096
+if {[info exists env(SIGNOFF_FRAME_CLOCKS)] && $env(SIGNOFF_FRAME_CLOCKS) ne ""} {
+    set frame [expr {int($env(SIGNOFF_FRAME_CLOCKS))}]
+}
 
 # transistors
 set figures [run_deck benches/balance.sp [dict create frame_clocks $frame] balance]

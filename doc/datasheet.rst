@@ -391,6 +391,108 @@ current.
 
 The drawn modulator core: bias, integrator, comparator and DAC.
 
+Sensors
+-------
+The conveyor's loop holds WE through its amplifier, whose gate node gn
+integrates from about 2e4 rad/s up to its GBW of about 2.7e7 rad/s, and
+through the follower pair, which charges the sensor's double layer Cdl
+with its transconductance (about 9 uS at ff_hot and +10 nA). The solution
+resistance Rs gives the loop back its phase above the cell's zero
+1/(Rs Cdl). When Rs and Cdl are both small, the loop crosses over below
+that zero, where the double layer still integrates, and the margin falls
+toward zero. In the nanofarad range the 45-degree line follows Rs^2 Cdl of
+about 3e-3 Ohm^2 F. A 20 kOhm resistor across the amplifier's load (design
+notes, Porous sensors of a few microfarads under 45 degrees) keeps the
+amplifier flat where porous electrodes cross over, so that they hold.
+
+The margin was mapped at ff_hot with ``benches/sensor_map.sp``, the Randles
+half of ``conveyor_ac`` with Rs and Cdl as deck parameters (Rct 10 MOhm,
+the source's 100 MOhm and the 2 pF pin kept), over 13 values of Rs from
+10 Ohm to 10 kOhm and 19 of Cdl from 1 nF to 1 mF, at +10 nA and -1 uA:
+494 runs, every one with exactly one unity crossing. ff_hot was the worst
+corner of a coarse grid (Rs 10, 100, 1k and 10k, Cdl 1n, 100n, 10u and 1m,
+both currents, at tt, ss_cold and ff_hot), with the lowest margin at 15 of
+its 32 points and at every point under 20 degrees, because the followers
+run at a fixed current and their transconductance falls as the temperature
+rises.
+
+.. list-table:: Runs
+   :header-rows: 1
+
+   * - run
+     - command
+     - commit
+     - CPU
+   * - map, ff_hot
+     - ``make sensor-map``
+     - ed9242b
+     - 19.5 min (13.3 min on two jobs)
+   * - coarse grid
+     - ``signoff sim signoff/mahcurrentadc.toml sensor_map --corner tt,ss_cold,ff_hot
+       --at iin=10n,-1u --at rs=10,100,1k,10k --at cdl=1n,100n,10u,1m``
+     - ed9242b
+     - 5.1 min
+
+.. list-table:: Smallest Cdl held at 45 degrees at both currents, ff_hot
+   :header-rows: 1
+
+   * - Rs
+     - smallest Cdl
+     - margin there
+   * - 10 Ohm
+     - 1 uF
+     - 55 deg
+   * - 18 Ohm
+     - 470 nF
+     - 47 deg
+   * - 32 Ohm
+     - 470 nF
+     - 58 deg
+   * - 56 Ohm
+     - 220 nF
+     - 54 deg
+   * - 100 Ohm
+     - 100 nF
+     - 49 deg
+   * - 180 Ohm
+     - 47 nF
+     - 48 deg
+   * - 320 Ohm
+     - 22 nF
+     - 50 deg
+   * - 560 Ohm
+     - 10 nF
+     - 53 deg
+   * - 1 kOhm
+     - 4.7 nF
+     - 58 deg
+   * - 1.8 kOhm and up
+     - 1 nF
+     - 48 deg or more
+
+Every larger Cdl on the grid holds as well. The channel therefore holds:
+
+- porous gas-sensor electrodes of 1 uF to 1 mF at any Rs from 10 Ohm (55
+  degrees or more over that whole region)
+- small electrodes of 1.8 kOhm and more at any Cdl from 1 nF, and of 1 kOhm
+  from 4.7 nF
+- the specification's cell (1 kOhm, 10 nF) with 73.2 degrees at +10 nA and
+  82.4 degrees at -1 uA
+
+It does not hold cells below the line of the table, for example 10 Ohm with
+470 nF (40 degrees), 100 Ohm with 47 nF (35 degrees) or 1 kOhm with 1 nF
+(30 degrees): small, low-resistance electrodes of tens to hundreds of
+nanofarads.
+
+.. image:: sensor_map.png
+
+Phase margin of the conveyor loop over Rs and Cdl at ff_hot, schematic
+conveyor, from the map above. The hatched region is under 45 degrees, and
+the dashed line is the specification's 50 degrees.
+
+Not run: the full map at tt and ss_cold, sensor currents other than
++10 nA and -1 uA, an Rct below 10 MOhm and the lead's inductance.
+
 The model
 ---------
 The real-number model in model/ is one SystemVerilog module for each block

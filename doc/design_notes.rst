@@ -678,6 +678,157 @@ now also tries frames of 257 to 263 clocks for each start, within a run
 ``error_lsb``, a line that the retry loop reads as an ngspice error; it is
 ``deviation_lsb`` now.
 
+Porous sensors of a few microfarads under 45 degrees
+----------------------------------------------------
+The sensor map at ff_hot (``make sensor-map`` at commit bf2fa65) put 11
+points of the porous-electrode region (Rs 10 to 100 Ohm, Cdl 1 uF to 1 mF)
+under 45 degrees, all with 1 to 4.7 uF and 10 to 32 Ohm. The worst was
+19.4 degrees at 10 Ohm, 1 uF and +10 nA (20.5 degrees at -1 uA).
+
+We took that point apart with a throwaway copy of ``sensor_map.sp`` that
+also prints the amplifier's gain from the sense input to gn and the ratio
+of we to gn:
+
+- The amplifier has a DC gain of 9390 and its pole at 2.9e3 rad/s, set by
+  the 1 pF of xcgate on gn against the cascoded output resistance. Its GBW
+  is 2.70e7 rad/s.
+- The follower pair (xfb_n, xfb_p at the 0.2 uA that the replica xls_n,
+  xls_p holds) has gm_fb = 8.97 uS, and it charges Cdl as a current
+  source, so the cell integrates below its zero 1/(Rs Cdl) = 1e5 rad/s.
+- The loop crosses over at 1.55e4 rad/s, which is sqrt(GBW gm_fb / Cdl),
+  6.4 times below the zero. There the amplifier gives -79.5 degrees and the
+  follower into the cell -81 degrees, so 19.4 degrees remain.
+
+A higher GBW does not mend it. The 45-degree line needs Rs² Cdl of about
+1/(GBW gm_fb), and the conveyor_gbw row allows at most 1.85 times today's
+GBW, which by that estimate still leaves 10 Ohm under 45 degrees below a
+few microfarads (not simulated). What works is an amplifier that is flat where such a cell
+crosses over. A resistor of 20 kOhm (rsil, 0.5u/1425u) from load_mid_ref to
+load_mid_we, across the load mirror's drains, cuts the DC gain to 1346 and
+moves the pole to 2.0e4 rad/s at ff_hot. The loop then crosses at
+1.07e4 rad/s with 68.1 degrees at +10 nA and 55.1 degrees at -1 uA. The
+resistor does not load gn at high frequencies, so GBW and the open-pin
+margin stay where they were. The change was first run on a copy of the conveyor through a copy of the
+configuration that names it, and then taken into analog/conveyor.spice
+(commit ed9242b). The conveyor's rows with the resistor, against the
+conveyor without it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - without the resistor, tt / ff_hot
+     - with 20 kOhm, tt / ff_hot
+   * - conveyor_pm, worst of +-10 nA and +-1 uA
+     - at least 50 deg
+     - 71.7 / 69.3 deg
+     - 75.3 / 73.2 deg
+   * - conveyor_open_pm
+     - at least 30 deg
+     - 50.2 / 46.1 deg
+     - 50.4 / 46.4 deg
+   * - conveyor_gbw
+     - 2e7 to 5e7 rad/s
+     - 2.75e7 / 2.69e7 rad/s
+     - 2.75e7 / 2.70e7 rad/s
+   * - we_shift
+     - at most 2 mV
+     - 0.019 / 0.018 mV
+     - 0.115 / 0.126 mV
+   * - conveyor_offset, sigma of 30 samples
+     - at most 3 mV
+     - 1.37 mV (tt)
+     - 2.14 mV (tt)
+   * - conveyor_offset_current
+     - at most 0.2 nA
+     - 0.008 / 0.042 nA
+     - 0.058 / 0.145 nA
+   * - current noise, 4096-clock count, +10 nA
+     - (estimate)
+     - 55.3 pA RMS (tt)
+     - 58.5 pA RMS (tt)
+   * - margin at 10 Ohm and 1 uF, +10 nA / -1 uA
+     - 45 deg (map)
+     - 19.4 / 20.5 deg (ff_hot)
+     - 68.1 / 55.1 deg (ff_hot)
+
+The gain, gain difference, copy INL and load cascode rows stayed far inside
+their limits (the gain difference, for example, is 0.0019 % at tt against
+0.15 %). Over the whole map at ff_hot (``signoff sim`` of the
+same grid on the copy, 19.7 minutes of CPU) the points under 45 degrees
+went from 125 to 99 of 494. The porous region then holds 55 degrees or more
+everywhere, and at 10 Ohm every Cdl from 1 uF holds. The kilohm side and the
+specification's cell did not lose margin (73.2 and 82.4 degrees there).
+
+The price is offset. With a DC gain of 1346, the 1.14 V between gn and the
+mirror's diode node load_ref at ff_hot appears at WE as a systematic
+offset, which Rct and the source's 100 MOhm turn into 0.145 nA of the
+0.2 nA allowed at zero input. The offset sigma rose from 1.37 to 2.14 mV,
+which we take to be the load cascodes' threshold mismatch that the resistor
+now passes to gn. That has not been checked device by device. With the resistor in
+analog/conveyor.spice, ``signoff sim signoff/mahcurrentadc.toml conveyor_dc
+conveyor_ac --corner tt,ss_cold,ff_hot`` and the same two benches at the
+five crossings of ``crossings/crossings.toml`` met every conveyor row: the
+offset current at most 0.145 nA (ff_hot) and 0.077 nA over the crossings,
+the WE shift at most 0.21 mV (ss_hot_low), the Randles margin at least
+70.0 degrees (ss_hot_low, +10 nA), the open-pin margin at least 45.0
+degrees (ss_bcs) and the GBW at least 2.16e7 rad/s (ss_hot_low).
+
+We also tried the resistor across the input pair's drains (casc_ref to
+casc_we). With 500 kOhm the DC gain was 869 and the point at 10 Ohm and
+1 uF had 79.1 degrees, but the resistor shunts signal current, so GBW fell
+to 2.47e7 / 2.39e7 rad/s and the open-pin margin to 41.2 / 36.7 degrees,
+and the zero-input current reached 0.166 nA at ff_hot. With 100 kOhm GBW
+fell to 1.70e7 rad/s at ff_hot, under its row.
+
+Loop phase at the start of a long sweep
+---------------------------------------
+``conveyor_ac`` sweeps from 0.01 Hz and takes whole turns off the phase
+there, since the loop is flat at that end with the specification's cell.
+With 1 mF and 10 Ohm the double layer's pole with Rct and the source's
+100 MOhm lies at 1.7e-5 Hz, and a copy of ``sensor_map.sp`` with that
+start read -78.8 degrees at 0.01 Hz (tt, +10 nA). The turn count still came
+out right there, but only by rounding. ``sensor_map.sp`` therefore sweeps
+from 1 uHz and refuses a start more than 20 degrees from a whole turn, as
+well as a loop gain under one at the low end or over one at the high end.
+Every point of the map started flat.
+
+Run folder that holds a log
+---------------------------
+The first ``make sensor-map`` stopped at once with "holds files that
+signoff did not write", because the recipe wrote its log into the folder
+that it then gave signoff as ``--out``. The log now sits beside the folder
+(``SENSOR_MAP_OUT.log``), as ``make crossings`` does.
+
+Chain runs without the decimator
+-------------------------------
+After the restack the CI run of commit ba03433 took 227.6 minutes of CPU
+(43.5 minutes on 8 cores), and its 13 chain runs and the 3 agreement runs
+of the same deck took 620 to 780 s each, twice what they took before. On a
+machine with two cores that is close to CI's two hours. Copies of the chain
+deck at tt and +0.5 uA, each run alone with its retries (``/usr/bin/time``
+on ``signoff sim``, 10 runs sharing 8 cores):
+
+=================================================  ==========  =====================
+deck                                               CPU, s      attempts
+=================================================  ==========  =====================
+decimator in d_cosim (trtol cut to 1), 25 ns step  549         1
+no logic, trtol 1, 25 ns step                      585         1
+no logic, default trtol, 25 ns step                456         4 (25, 30, 20 ns stop)
+no logic, default trtol, 8 ns step                 668         2 (8 ns stops at 206 us)
+no logic, default trtol, 10 ns step                402         2 (10 ns stops at 8 us)
+=================================================  ==========  =====================
+
+At ss_cold and -1 uA and at ff_hot and +1 uA the 10 ns deck completed at
+once in 296 and 287 s (the 8 ns deck in 322 s, and in 496 s after a stop), and every copy gave the code of the CI run (178,
+25 and 229). The bridges' trtol of 1 costs most of the time, so the chain
+deck now counts the ones of q itself, at the rising CLK edges that the
+decimator samples, with a 10 ns maximum step. The decimator stays in the
+loop in one run, ``chain_logic`` at tt and +0.5 uA, whose row compares its
+code with the deck's own count. Each stop still names vbn, the IREF node,
+at a DAC edge.
+
 Unit maps of the drawn core
 ---------------------------
 The DAC's units stand in two columns, read here from the bottom. Each unit

@@ -389,4 +389,25 @@ test or run.
      - ``benches/model_integrator.sp`` gives vint and the summing node at
        VREF as a nodeset.
      - the ``model`` bench at ss_cold in CI
+   * - R11
+     - After the restack a CI run took 227.6 minutes of CPU, 13 chain runs
+       and 3 agreement runs of 620 to 780 s each, close to CI's two hours
+       on a machine with two cores. The decimator's bridges cut trtol to 1.
+     - high
+     - The chain deck counts the ones of q at the edges that the decimator
+       samples, with a 10 ns maximum step (287 to 402 s a run), and one run
+       keeps the decimator in the loop (design notes, Chain runs without
+       the decimator).
+     - row ``chain_logic_code`` (tt, +0.5 uA) in CI; the CI total in
+       ``signoff/pending`` (chain_cpu)
+   * - R12
+     - The conveyor's margin over the sensors it may hold: porous
+       electrodes of 1 to 4.7 uF with 10 to 32 Ohm had under 45 degrees at
+       ff_hot (19.4 degrees at 1 uF, 10 Ohm, +10 nA), where the loop
+       crossed over below the cell's zero while the amplifier integrated.
+     - high
+     - A 20 kOhm rsil across the amplifier's load mirror cuts its DC gain
+       to about 1300, so its pole moves above such a crossover (design
+       notes, Porous sensors of a few microfarads under 45 degrees).
+     - ``make sensor-map`` (datasheet, Sensors); the conveyor rows in CI
 

@@ -168,13 +168,17 @@ make crossings                      # the runs that Runs outside CI records
 make balance                        # charge-balance densities and the wired DAC charges, outside CI
 make inl                            # the transistors' INL at nine inputs and three corners, beside the model's
 make conversion                     # 4096-clock conversions at tt on transistors and on the model
+make sensor-map                     # the conveyor's phase margin over the sensor's Rs and Cdl, and its plot
 make plots                          # the datasheet's plots, after make test
 make flow                           # the logic through the stock OpenROAD flow into build/flow
 ```
 
 `make convert` is the transistor-level conversion (schematic conveyor, clock
 generator and level-down, extracted core), about 5 minutes of CPU for 268
-clocks. `make convert-model` runs the model bench at one corner: its block
+clocks. The chain bench behind it counts the ones of q in the deck at the
+rising CLK edges that the decimator samples; `chain_logic` runs the same
+channel with the decimator in Icarus through d_cosim, at about twice the
+CPU time, and its row checks that the two counts agree. `make convert-model` runs the model bench at one corner: its block
 runs (about a minute of CPU), the 41-step INL and the offset, and one
 4096-clock conversion at IIN, whose code it prints last.
 
@@ -184,6 +188,10 @@ charge-balance densities, their INL after an endpoint fit in LSB of 12
 bits and the model's at the same inputs. `make conversion` runs two
 4096-clock conversions at tt, at 0 and +1 uA (over an hour of CPU each),
 and compares their codes with the model's from the same start.
+`make sensor-map` runs the conveyor's loop at ff_hot over a grid of 13
+solution resistances (10 Ohm to 10 kOhm) and 19 double layers (1 nF to
+1 mF) at +10 nA and -1 uA, about 20 minutes of CPU, and draws
+doc/sensor_map.png.
 
 `make plots` installs matplotlib and Pillow, which the plot script imports,
 from PyPI into a virtual environment under build/plots/ the first time.

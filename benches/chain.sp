@@ -3,12 +3,14 @@ whole channel converting a DC sensor current
 
 .param iin = 0
 * The trapezoidal method carries the slave latch's flip, 11 to 25 ns after
-* a CLK edge, more often than gear. A 10 ns maximum step stopped less often
-* than 25 ns; run_deck.tcl runs a stopped deck again at 5 ns and 2 ns.
-.option method=trap reltol=1e-3 klu rshunt=1e12
+* a CLK edge, more often than gear. With the default trtol of 7 most
+* attempts stopped at vbn at a DAC edge; at trtol 1, as the decimator's
+* bridges set it, far fewer did. run_deck.tcl runs a stopped deck again
+* with other maximum steps.
+.option method=trap reltol=1e-3 trtol=1 klu rshunt=1e12
 .control
 save v(ideal) v(xchannel.xmodulator.vint) v(xchannel.q_analog) v(q) v(vdda) v(vddd)
-tran 25n 267.9u 0 10n
+tran 25n 267.9u
 
 * The ones of q at the rising CLK edges (k + 0.5 us) that the decimator
 * samples, over the 256 clocks after 12 settling clocks. The decimator

@@ -181,3 +181,26 @@ input      code  ideal code  density error  integrator swing, V
 
 All meet the density rows' 0.02. Inputs other than these, and 4096-clock
 conversions, have not been run on the transistors.
+
+DAC charges inside the modulator
+--------------------------------
+
+::
+
+    signoff sim signoff/mahcurrentadc.toml dac_pulse_wired --corner ss_cold,ff_hot
+
+``dac_pulse_wired`` runs the DAC inside the extracted modulator, with Q from
+the comparator, and CI judges it at tt. These runs were made on commit
+fbc7d9f, whose modulator, comparator and DAC are those of this design.
+
+=======  ===============  ================  =================
+corner   Q stretch, ns    pair charge, fC   row limits
+=======  ===============  ================  =================
+tt       6.15             15.9              +-0.36 ns, +-0.9 fC (CI)
+ss_cold  9.13             23.5
+ff_hot   4.39             11.6
+=======  ===============  ================  =================
+
+None meets; the stretch and its cause stand in ``signoff/pending``
+(comparator_stretch) and in the design notes (Q stretched by the
+comparator's slave).

@@ -515,13 +515,26 @@ the DAC's currents and the charge of each polarity's pulse
 steps across +-1 uA, 4096 clocks each, and a zero-input record of 65536
 clocks for the offset.
 
+Every conversion of the model also gives the density from its charge
+balance. Over a frame of N clocks that starts and ends in the middle of
+clocks in the same DAC state, every charge into the summing node ends on
+Cint, so N T Iin = (2 count - N) Iref T + Cint (dvint - dsum), which
+resolves far below one count. ``tests/model_test.tcl`` checks it with ideal
+parameters at +-0.3173 and +-0.8111 uA, where it meets the ideal density
+within 1e-6 while the count alone does not. The balance deck of the whole
+channel (``benches/balance.sp``) reads its transistors the same way.
+
 Open items
 ----------
-The zero-input offset current misses the stretch goal of 1 nA at 85 C
-(3.10 nA at tt), because the DAC's imbalance of 0.24 to 0.77 % is far above
-the 0.04 % that the offset budget gives it. It meets its own limit of 2 %.
-Every device longer than 10 um, the DAC's and the bias network's unit
-sources among them, lies outside the length range that the PDK gives for its
-sg13_hv model. CI takes about 99 minutes of CPU, over its 80-minute
-ceiling, nearly all of it in whole-channel transient runs. The reasons and
-best figures are kept in ``signoff/pending``.
+The comparator holds Q high 6.1 ns longer than a clock at tt (4.4 to 9.1 ns
+over the corners), so every pair of DAC pulses leaves about 16 fC in the
+summing node, and the transistors' charge-balance densities bow by several
+LSB between the ends (INL above), while the model, which takes one delay for
+both edges, reads about 1 LSB. The zero-input offset current misses the
+stretch goal of 1 nA at 85 C (3.35 nA at tt, model), because the DAC's
+imbalance of 0.27 to 0.81 % is far above the 0.04 % that the offset budget
+gives it; it meets its own limit of 2 %. The DAC's imbalance sigma rose with
+the restack to 0.92 % at tt (30 samples) and reads just over 1 % at -40 C.
+CI takes more CPU time than its 80-minute ceiling, nearly all of it in
+whole-channel transient runs. The reasons and best figures are kept in
+``signoff/pending``.

@@ -829,6 +829,32 @@ loop in one run, ``chain_logic`` at tt and +0.5 uA, whose row compares its
 code with the deck's own count. Each stop still names vbn, the IREF node,
 at a DAC edge.
 
+The transistors' INL
+--------------------
+``make inl`` (commit ed9242b) ran the whole channel at nine inputs from -1
+to +1 uA, 256-clock frames of the charge-balance deck (reltol 1e-4, 20 ns
+maximum step). The deviations from the ideal density, in LSB of 12 bits,
+and what is left after the line through the two ends is taken off:
+
+=======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+corner   -1     -0.75  -0.5   -0.25  0      +0.25  +0.5   +0.75  +1     INL
+=======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+tt       3.81   -1.89  -7.86  -9.01  -14.83 -16.17 -22.34 -22.71 -22.70
+fit      0      -2.39  -5.05  -2.88  -5.39  -3.41  -6.27  -3.32  0      6.27
+ss_cold  1.45   -3.71  -10.39 -10.52 -14.75 -14.13 -21.20 -18.79 -17.12
+fit      0      -2.84  -7.19  -5.01  -6.91  -3.97  -8.72  -3.99  0      8.72
+=======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+
+Both miss the 4 LSB of the INL row, which the model meets. The whole
+middle lies 2 to 9 LSB below the line, as the Q stretch predicts: the
+comparator holds every one 6 to 9 ns too long, and each change of the DAC
+state then leaves the pair charge in the summing node, most often in the
+middle of the range. On top of that bow, the inputs of -0.5, 0 and +0.5 uA
+(densities 0.3, 0.5 and 0.7) lie 2 to 4 LSB below their neighbours at both
+corners. The transition count alone does not give that pattern, and its
+cause has not been found. The Q stretch is the next repair
+(``signoff/pending``, comparator_stretch and transistor_inl).
+
 Unit maps of the drawn core
 ---------------------------
 The DAC's units stand in two columns, read here from the bottom. Each unit

@@ -2,8 +2,6 @@
 
 import argparse
 import csv
-import math
-import re
 import sys
 from pathlib import Path
 
@@ -12,6 +10,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 from PIL import Image
+
+from spice_values import figures_in_log, spice_number
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLORS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -29,38 +29,13 @@ IREF_UA = 1.25
 PM_LIMIT_DEG = 50
 PM_INPUTS = "-1u,-300n,-100n,-30n,-10n,-3n,3n,10n,30n,100n,300n,1u"
 
-SUFFIXES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-
 problems = []
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpnumk]?)", text.strip().lower())
-    if not match:
-        raise ValueError(f"not a number: {text!r}")
-    return float(match.group(1)) * SUFFIXES[match.group(2)]
 
 
 def figure_in_log(path, name):
     """The one value printed as `name = value` in a log, or None with a problem noted."""
-    try:
-        text = path.read_text()
-    except OSError as error:
-        problems.append(f"{path}: cannot be read ({error.strerror})")
-        return None
-    values = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-    if len(values) != 1:
-        problems.append(f"{path}: {len(values)} lines '{name} = ...', expected exactly one")
-        return None
-    try:
-        value = float(values[0])
-    except ValueError:
-        problems.append(f"{path}: '{name} = {values[0]}' is not a number")
-        return None
-    if not math.isfinite(value):
-        problems.append(f"{path}: '{name} = {values[0]}' is not finite")
-        return None
-    return value
+    figures = figures_in_log(path, [name], problems)
+    return figures[name] if figures else None
 
 
 def read_model(root, corner):

@@ -14,7 +14,8 @@ from matplotlib.lines import Line2D
 from matplotlib.patches import Rectangle
 from PIL import Image, PngImagePlugin
 
-SUFFIXES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+from spice_values import SUFFIXES, figures_in_log, spice_number
+
 FOLDER = re.compile(r"(?P<corner>\w+?)_cdl_(?P<cdl>[^_]+)_iin_(?P<iin>[^_]+)_rs_(?P<rs>[^_]+)")
 
 # the specification's Randles cell
@@ -30,13 +31,6 @@ POROUS_CDL = (1e-6, 1e-3)
 problems = []
 
 
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk]?)", text.strip().lower())
-    if not match:
-        raise ValueError(f"not a number: {text!r}")
-    return float(match.group(1)) * SUFFIXES[match.group(2)]
-
-
 def spice_text(value):
     for suffix in ("meg", "k", "", "m", "u", "n", "p", "f"):
         if abs(value) >= SUFFIXES[suffix] * 0.9995:
@@ -50,31 +44,6 @@ def same(a, b):
 
 def position(values, target):
     return next((index for index, value in enumerate(values) if same(value, target)), None)
-
-
-def figures_in_log(path, names):
-    """Each value printed once as `name = value` in a log, or None with the problems noted."""
-    try:
-        text = path.read_text()
-    except OSError as error:
-        problems.append(f"{path}: cannot be read ({error.strerror})")
-        return None
-    figures = {}
-    for name in names:
-        values = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-        if len(values) != 1:
-            problems.append(f"{path}: {len(values)} lines '{name} = ...', expected exactly one")
-            continue
-        try:
-            value = float(values[0])
-        except ValueError:
-            problems.append(f"{path}: '{name} = {values[0]}' is not a number")
-            continue
-        if not math.isfinite(value):
-            problems.append(f"{path}: '{name} = {values[0]}' is not finite")
-            continue
-        figures[name] = value
-    return figures if len(figures) == len(names) else None
 
 
 def find_folders(runs, corner):
@@ -109,7 +78,7 @@ def read_map(runs, corner, inputs, rs_values, cdl_values):
                 if folder is None:
                     problems.append(f"{runs}: no run at {corner}, {point}")
                     continue
-                figures = figures_in_log(folder / "run.log", ["pm_deg", "crossover_rad_s", "rs_ohm", "cdl_f"])
+                figures = figures_in_log(folder / "run.log", ["pm_deg", "crossover_rad_s", "rs_ohm", "cdl_f"], problems)
                 if figures is None:
                     continue
                 if not (same(figures["rs_ohm"], rs) and same(figures["cdl_f"], cdl)):

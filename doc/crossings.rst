@@ -10,9 +10,9 @@ on commit ba03433, the restacked design with every device inside the model
 card's range. Its CPU time was not measured; it took 38 minutes on 8 cores
 while other runs shared them. Blocks that are drawn (integrator,
 comparator, DAC, bias, modulator) ran as their extracted netlists; the
-conveyor, the clock generator and the level-down ran as schematics. ``make
-balance`` (below) records the whole channel's charge-balance densities and
-the DAC's charges inside the modulator.
+conveyor, the clock generator and the level-down ran as schematics. The
+last two sections below record the DAC's charges inside the modulator and
+the whole channel's charge-balance densities from ``make inl``.
 
 Every row of the crossings meets except the DAC's imbalance sigma at ff,
 -40 C and 3.6 V (1.06 % against 1 %), and the same sigma at ss_cold (1.007 %)
@@ -204,3 +204,36 @@ ff_hot   4.39             11.6
 None meets; the stretch and its cause stand in ``signoff/pending``
 (comparator_stretch) and in the design notes (Q stretched by the
 comparator's slave).
+
+The transistors' INL
+--------------------
+
+::
+
+    make inl
+
+The target runs the charge-balance deck (``benches/balance.sp``: 256-clock
+frames whose ends sit in the same DAC state, reltol 1e-4, 20 ns maximum
+step) at nine inputs and each corner, and the model's balance at the same
+inputs (``model_balance``). The runs were made on commit ed9242b (the
+model's on e52f48e, whose model and blocks are the same). The deviation
+from the ideal density is in LSB of 12 bits; INL is what is left after the
+line through the two ends.
+
+=======  ======  ======  ======  ======  ======  ======  ======  ======  ======  =======  =====
+corner   -1 uA   -0.75   -0.5    -0.25   0       +0.25   +0.5    +0.75   +1 uA   INL      model
+=======  ======  ======  ======  ======  ======  ======  ======  ======  ======  =======  =====
+tt       3.81    -1.89   -7.86   -9.01   -14.83  -16.17  -22.34  -22.71  -22.70  6.27     0.13
+ss_cold  1.45    -3.71   -10.39  -10.52  -14.75  -14.13  -21.20  -18.79  -17.12  8.72     0.70
+ff_hot   5.04    (1)     (1)     -7.97   -15.82  -18.86  (1)     (1)     (1)     (1)      0.75
+=======  ======  ======  ======  ======  ======  ======  ======  ======  ======  =======  =====
+
+Every tt run and all but one at ss_cold completed at its first attempt,
+each in 10 to 20 minutes on a machine that ran other work (their CPU time
+was not measured). At ff_hot every run stopped at 20 ns and most at 5 ns
+too, and the five runs still going (four of them at their third attempt)
+were stopped when CI needed the cores (1), so the ff_hot row is
+incomplete. Both finished corners miss the 4 LSB of the INL row, which the
+model meets; the design notes (The transistors' INL) give the likely cause. The 4096-clock
+conversions of ``make conversion`` have not been run: at the balance's
+settings each would take several hours of CPU.

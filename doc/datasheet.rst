@@ -100,7 +100,7 @@ and valid.
 
 The frame timer asserts the decimator's sto and rst together on the last
 clock of every frame of 4096 clocks, so every frame holds exactly 4096 bits
-and code changes on that clock. q changes 31 to 51 ns after the falling CLK
+and code changes on that clock. q changes 31 to 47 ns after the falling CLK
 edge (clk_out_min_ns and clk_out_max_ns of the comparator bench over the
 three corners), half a clock before the rising edge that samples it, and
 the flow's constraints take bit_in from 21 to 61 ns after the falling edge.
@@ -176,13 +176,13 @@ corner) or logic (RTL, or the logic's layout from the stock flow).
      - tag
    * - ones density error at -0.5 / +0.5 uA, 256 clocks
      - at most 0.02
-     - 0.0008 / 0.0047
+     - 0.0031 / 0.0047
      - 0.0031 / 0.0047
      - 0.0031 / 0.0047
      - extracted
    * - ones density error at -1 / +1 uA, 256 clocks
      - at most 0.02
-     - 0.0023 / 0.0016
+     - 0.0023 / 0.0055
      - 0.0023 / 0.0055
      - 0.0023 / 0.0055
      - extracted
@@ -194,10 +194,16 @@ corner) or logic (RTL, or the logic's layout from the stock flow).
      - extracted
    * - INL, 41 steps of 4096 clocks, endpoint fit
      - at most 4 LSB
+     - 1.10 LSB
      - 1.20 LSB
-     - 1.43 LSB
-     - 1.33 LSB
+     - 1.30 LSB
      - model
+   * - INL, 9 steps, charge balance of 256-clock frames, endpoint fit
+     - at most 4 LSB
+     - 6.27 LSB, missed
+     - 8.72 LSB, missed
+     - not finished
+     - extracted (``make inl``)
    * - model density against the transistors', +0.5 uA, 256 clocks
      - at most 0.01
      - 0.0039
@@ -206,15 +212,15 @@ corner) or logic (RTL, or the logic's layout from the stock flow).
      - model, extracted
    * - zero-input offset current (stretch)
      - at most 1 nA at 85 C
-     - 3.17 nA (3.10 nA at 85 C)
-     - 1.29 nA
-     - 4.63 nA
+     - 3.60 nA (3.42 nA at 85 C)
+     - 1.61 nA
+     - 5.06 nA
      - model
    * - input-referred current noise, 4096-clock count (estimate)
      -
-     - 55 pA RMS
-     - 50 pA RMS
      - 58 pA RMS
+     - 53 pA RMS
+     - 62 pA RMS
      - schematic
 
 .. list-table:: Blocks
@@ -228,39 +234,45 @@ corner) or logic (RTL, or the logic's layout from the stock flow).
      - tag
    * - WE shift over -1 to +1 uA
      - at most 2 mV
-     - 0.017 mV
-     - 0.020 mV
-     - 0.017 mV
+     - 0.115 mV
+     - 0.142 mV
+     - 0.126 mV
      - schematic
    * - conveyor offset, sigma of 30 samples
      - at most 3 mV
-     - 1.61 mV
+     - 2.14 mV
      -
      -
      - schematic
    * - conveyor phase margin, Randles cell (worst of +-10 nA, +-1 uA)
      - at least 50 deg
-     - 71.9 deg
-     - 74.7 deg
-     - 69.5 deg
+     - 75.3 deg
+     - 79.0 deg
+     - 73.2 deg
      - schematic
    * - DAC imbalance
      - at most 2 %
-     - 0.54 %
-     - 0.24 %
-     - 0.77 %
+     - 0.59 %
+     - 0.27 %
+     - 0.81 %
      - extracted
    * - DAC imbalance, sigma of 30 samples
      - at most 1 %
-     - 0.53 %
+     - 0.92 %
      -
      -
      - extracted
    * - integrator phase margin
      - at least 60 deg
-     - 85.8 deg
-     - 86.0 deg
-     - 84.3 deg
+     - 81.2 deg
+     - 80.9 deg
+     - 79.2 deg
+     - extracted
+   * - summing node's largest excursion at +-1 uA
+     - at most 80 mV
+     - 65.5 mV
+     - 53.6 mV
+     - 76.4 mV
      - extracted
    * - bias start-up
      - at most 100 us
@@ -270,7 +282,7 @@ corner) or logic (RTL, or the logic's layout from the stock flow).
      - extracted
    * - vdda current at zero input, 3.3 V
      - at most 65 uA
-     - 26.3 uA
+     - 29.6 uA
      -
      -
      - extracted
@@ -315,45 +327,47 @@ The model's parameters at each corner, from its block runs:
    * - integrator Cint
      - 5.02 pF
      - 5.52 pF
-     - 4.52 pF
+     - 4.53 pF
    * - OTA DC gain
-     - 20700
-     - 23300
-     - 18800
+     - 31900
+     - 36100
+     - 28600
    * - OTA offset at the summing node
-     - 15 uV
-     - 4 uV
-     - 70 uV
+     - 17 uV
+     - 5 uV
+     - 87 uV
    * - comparator offset, delay after the falling CLK edge
-     - 0.38 mV, 38 ns
-     - 0.38 mV, 45 ns
+     - 0.38 mV, 37 ns
+     - 0.38 mV, 43 ns
      - 0.63 mV, 33 ns
    * - DAC I+ and I-
-     - 1.2623 and 1.2555 uA
-     - 1.2579 and 1.2548 uA
-     - 1.2658 and 1.2561 uA
+     - 1.2634 and 1.2560 uA
+     - 1.2587 and 1.2553 uA
+     - 1.2668 and 1.2567 uA
    * - DAC pulse charge, + and - polarity
-     - -0.48 and 0.066 fC
-     - -0.48 and 0.048 fC
-     - -0.47 and 0.076 fC
+     - -0.49 and 0.23 fC
+     - -0.44 and 0.35 fC
+     - -0.37 and 0.11 fC
    * - DAC pair charge after runs of 1 and 16 clocks
-     - -0.42 and -0.93 fC
-     - -0.44 and -0.76 fC
-     - -0.39 and -0.92 fC
+     - -0.32 and -0.80 fC
+     - -0.20 and -0.47 fC
+     - -0.32 and -0.83 fC
    * - output conductance: conveyor, DAC on + and on -
-     - 9.1 pS, 1.0 and 6.1 nS
-     - 11 pS, 1.5 and 6.7 nS
-     - 8.5 pS, 0.93 and 5.6 nS
+     - 10 pS, 0.76 and 7.2 nS
+     - 13 pS, 1.1 and 8.1 nS
+     - 9.2 pS, 0.69 and 6.6 nS
 
 The comparator's offset is found to 0.25 mV, the step of its climbing
 input. The zero-input offset is mostly half the DAC imbalance, which the
-channel reads as an input current (I+ - I-)/2 at zero input: 3.4 nA at tt.
+channel reads as an input current (I+ - I-)/2 at zero input: 3.7 nA at tt.
 
 The figures come from ``.ci/run`` (which runs ``make test``) on a clean
-clone of commit 7dd4439 with an empty HOME, and the noise and the plots from
-``make plots`` in that clone after it. The model's figures at ss_cold and
-ff_hot are at their corners' own temperatures, and its offset at 85 C is the
-tt corner run at 85 C, as the stretch row asks.
+clone of commit d2eca97 with an empty HOME, and the noise and the plots from
+``make plots`` in that clone after it. The transistors' INL comes from
+``make inl`` on commit ed9242b, whose blocks are those of d2eca97 (Runs
+outside CI); its ff_hot runs did not finish. The model's figures at ss_cold
+and ff_hot are at their corners' own temperatures, and its offset at 85 C
+is the tt corner run at 85 C, as the stretch row asks.
 
 Noise
 -----
@@ -361,8 +375,8 @@ ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the channel's noise is an estimate from ``.noise`` on the
 conveyor at zero input (``benches/conveyor_noise.sp``). The input-referred
 current noise, weighted by the sinc response of a 4096-clock count and
-integrated from 0.12 Hz to 1.2 MHz, is 55 pA RMS at tt (50 pA at ss_cold
-and 58 pA at ff_hot), under 0.1 LSB. The density rises with frequency above
+integrated from 0.12 Hz to 1.2 MHz, is 58 pA RMS at tt (53 pA at ss_cold
+and 62 pA at ff_hot), about 0.1 LSB. The density rises with frequency above
 about 25 Hz, because the input pair's voltage noise drives
 the sensor's 10 nF double layer, so a brick-wall bandwidth of 122 Hz would
 understate it by about 1.5 times. The input pair and the branch mirrors

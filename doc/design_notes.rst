@@ -821,13 +821,28 @@ no logic, default trtol, 10 ns step                402         2 (10 ns stops at
 =================================================  ==========  =====================
 
 At ss_cold and -1 uA and at ff_hot and +1 uA the 10 ns deck completed at
-once in 296 and 287 s (the 8 ns deck in 322 s, and in 496 s after a stop), and every copy gave the code of the CI run (178,
-25 and 229). The bridges' trtol of 1 costs most of the time, so the chain
-deck now counts the ones of q itself, at the rising CLK edges that the
-decimator samples, with a 10 ns maximum step. The decimator stays in the
-loop in one run, ``chain_logic`` at tt and +0.5 uA, whose row compares its
-code with the deck's own count. Each stop still names vbn, the IREF node,
-at a DAC edge.
+once in 296 and 287 s (the 8 ns deck in 322 s, and in 496 s after a stop),
+and every copy gave the code of the CI run (178, 25 and 229). The bridges'
+trtol of 1 seemed to cost most of the time, so the chain deck was made to
+count the ones of q itself, at the rising CLK edges that the decimator
+samples, with a 10 ns maximum step, and the decimator stayed in the loop in
+one run, ``chain_logic`` at tt and +0.5 uA, whose row compares its code
+with the deck's own count.
+
+In the CI run of commit e52f48e, with the conveyor's gain resistor, 15 of
+its 17 runs of the chain, agreement and chain_logic benches stopped at
+their first attempt, all at vbn, the
+IREF node, 30 to 50 ns after a falling CLK edge, where the DAC switches;
+6 completed only at 2 ns. The CI took 293.6 minutes of CPU (81 minutes on 8
+cores, while ``make inl`` shared them), more than before. The deck now
+counts q at trtol 1, as the bridges had set it, which the copy above ran in
+585 s at its first attempt. In the CI run of commit d2eca97 with that deck,
+8 of the 13 chain runs completed at their first attempt and the other 5 at
+20 ns, and CI took 257.2 minutes of CPU (43.3 minutes on 8 cores), still
+more than the 227.6 minutes of ba03433, since chain_logic is a run more and
+more first attempts stopped (5 of 13 chain runs, against 2 of 16 chain and
+agreement runs there). The stops at vbn are the
+next thing to mend.
 
 The transistors' INL
 --------------------

@@ -394,10 +394,11 @@ test or run.
        and 3 agreement runs of 620 to 780 s each, close to CI's two hours
        on a machine with two cores. The decimator's bridges cut trtol to 1.
      - high
-     - The chain deck counts the ones of q at the edges that the decimator
-       samples, with a 10 ns maximum step (287 to 402 s a run), and one run
-       keeps the decimator in the loop (design notes, Chain runs without
-       the decimator).
+     - Open: the chain deck counts the ones of q at the edges that the
+       decimator samples, and one run keeps the decimator in the loop, but
+       the runs still stop at vbn at the DAC edges and are run again; CI
+       took 257.2 minutes of CPU on commit d2eca97 (design notes, Chain
+       runs without the decimator).
      - row ``chain_logic_code`` (tt, +0.5 uA) in CI; the CI total in
        ``signoff/pending`` (chain_cpu)
    * - R12

@@ -41,56 +41,67 @@ ff_hot (ff, 85 C, 3.6 V, 1.32 V core).
 
 | row | limit | figure (worst over corners) | where | source |
 |---|---|---|---|---|
-| conveyor input offset, sigma of 30 samples | at most 3 mV | 1.61 mV | tt | schematic |
-| WE shift over -1 to +1 uA | at most 2 mV | 0.020 mV | ss_cold | schematic |
-| conveyor phase margin, Randles cell, +-10 nA and +-1 uA | at least 50 deg | 69.5 deg | ff_hot, +10 nA | schematic |
-| conveyor phase margin, WE pin open (own row) | at least 30 deg | 46.2 deg | ff_hot | schematic |
-| conveyor amplifier GBW (own row) | 2e7 to 5e7 rad/s | 2.75e7 to 2.95e7 rad/s | all corners | schematic |
-| conveyor copy INL, 41 steps, endpoint fit (own row) | at most 1 LSB | 0.13 LSB | ff_hot | schematic |
-| conveyor load cascode Vsd at -1 uA (own row) | at least 150 mV | 345 mV | ss_cold | schematic |
+| conveyor input offset, sigma of 30 samples | at most 3 mV | 2.14 mV | tt | schematic |
+| WE shift over -1 to +1 uA | at most 2 mV | 0.142 mV | ss_cold | schematic |
+| conveyor phase margin, Randles cell, +-10 nA and +-1 uA | at least 50 deg | 73.2 deg | ff_hot, +10 nA | schematic |
+| conveyor phase margin, WE pin open (own row) | at least 30 deg | 46.4 deg | ff_hot | schematic |
+| conveyor amplifier GBW (own row) | 2e7 to 5e7 rad/s | 2.71e7 to 2.88e7 rad/s | all corners | schematic |
+| conveyor zero-input offset current (own row) | at most 0.2 nA | 0.145 nA | ff_hot | schematic |
+| conveyor copy INL, 41 steps, endpoint fit (own row) | at most 1 LSB | 0.10 LSB | ff_hot | schematic |
+| conveyor load cascode Vsd at -1 uA (own row) | at least 150 mV | 351 mV | ss_cold | schematic |
 | ones density error at +-0.5 uA, 256 clocks | at most 0.02 | 0.0047 | tt, +0.5 uA | extracted core |
-| ones density error at 0 and +-1 uA, typical | at most 0.02 | 0.0039 | tt, 0 | extracted core |
-| ones density error at +-1 uA, every corner | at most 0.02 | 0.0055 | ss_cold, +1 uA | extracted core |
-| ones density error after power-up, IREF 50 us late, 64 clocks (own row) | at most 0.035 | 0.0031 | tt | extracted core |
-| ones density error of the core alone, 64 clocks (own row) | at most 0.035 | 0.0031 | tt | extracted core |
-| DAC imbalance | at most 2 % | 0.77 % | ff_hot | extracted DAC |
-| DAC imbalance, sigma of 30 samples | at most 1 % | 0.53 % | tt | extracted DAC |
-| DAC current against 1.25 uA (own row) | at most 1 % | 0.88 % | ff_hot | extracted DAC |
-| DAC net charge of a +Iref pulse (own row) | +-0.9 fC | -0.48 fC | ss_cold | extracted DAC |
-| DAC net charge of a -Iref pulse (own row) | +-0.9 fC | 0.076 fC | ff_hot | extracted DAC |
-| DAC pulse pair charge (own row) | +-0.9 fC | -0.19 fC | ss_cold | extracted DAC |
-| DAC current spread over runs of 1 to 16 clocks (own row) | at most 0.42 nA | 0.19 nA | ss_cold | extracted DAC |
-| integrator phase margin with the comparator load | at least 60 deg | 84.3 deg | ff_hot | extracted |
+| ones density error at 0 and +-1 uA, typical | at most 0.02 | 0.0055 | tt, +1 uA | extracted core |
+| ones density error at +-1 uA, every corner | at most 0.02 | 0.0055 | tt, +1 uA | extracted core |
+| decimator code against the counted ones, whole channel (own row) | 0 | 0 | tt, +0.5 uA | extracted core and RTL |
+| ones density error after power-up, IREF 50 us late, 64 clocks (own row) | at most 0.035 | 0.0125 | tt | extracted core |
+| DAC imbalance | at most 2 % | 0.81 % | ff_hot | extracted DAC |
+| DAC imbalance, sigma of 30 samples | at most 1 % | 0.92 % | tt | extracted DAC |
+| DAC current against 1.25 uA (own row) | at most 1 % | 0.93 % | ff_hot | extracted DAC |
+| DAC net charge of a +Iref pulse (own row) | +-0.9 fC | -0.49 fC | tt | extracted DAC |
+| DAC net charge of a -Iref pulse (own row) | +-0.9 fC | 0.35 fC | ss_cold | extracted DAC |
+| DAC pulse pair charge (own row) | +-0.9 fC | 0.112 fC | ss_cold | extracted DAC |
+| DAC current spread over runs of 1 to 16 clocks (own row) | at most 0.42 nA | 0.137 nA | tt | extracted DAC |
+| DAC pulse pair charge inside the modulator (own row) | +-0.9 fC | 15.9 fC, missed | tt | extracted core |
+| Q held beyond a clock by the comparator (own row) | +-0.36 ns | 6.14 ns, missed | tt | extracted core |
+| integrator phase margin with the comparator load | at least 60 deg | 79.2 deg | ff_hot | extracted |
+| summing-node excursion at +-1 uA, each DAC state (own rows) | at most 80 mV | 76.4 mV | ff_hot | extracted integrator |
+| integrator output current, sink and source (own rows) | at least 4.05 uA | 4.43 uA | ss_cold | extracted integrator |
 | bias start-up from the supply ramp | at most 100 us | 10.9 us | every corner | extracted |
-| non-overlap gap at the switch thresholds (own rows) | 10 to 40 ns | 12.2 to 26.0 ns | ff_hot, ss_cold | schematic |
-| same, ff at -40 C and 3.6 V (own row) | at least 10 ns | 12.9 ns | ff_hot at -40 C | schematic |
+| non-overlap gap at the switch thresholds (own rows) | 10 to 40 ns | 12.5 to 23.7 ns | ff_hot, ss_cold | schematic |
+| same, ff at -40 C and 3.6 V (own row) | at least 10 ns | 12.7 ns | ff_hot at -40 C | schematic |
 | comparator wrong decisions at +-2 and +-5 mV (own row) | 0 | 0 | every corner | extracted comparator |
-| vdda current at zero input, 3.3 V, 27 C | at most 65 uA | 26.3 uA | tt | extracted core |
-| INL, 41 steps of 4096 clocks, endpoint fit | at most 4 LSB | 1.43 LSB | ss_cold | model |
-| model against transistors at +0.5 uA, 256 clocks | at most 0.01 | 0.0039 | tt, ss_cold | model and extracted core |
-| zero-input offset current at 85 C (stretch, gates nothing) | at most 1 nA | 3.10 nA, missed | tt at 85 C | model |
-| decimator bench, failed checks | 0 | 0 | | RTL and model |
-| decimator outputs unknown after reset, Icarus | 0 | 0 | | RTL |
-| routing violations, stock OpenROAD flow | 0 | 0 | | layout of the logic |
+| vdda current at zero input, 3.3 V, 27 C | at most 65 uA | 29.6 uA | tt | extracted core |
+| INL, 41 steps of 4096 clocks, endpoint fit | at most 4 LSB | 1.30 LSB | ff_hot | model |
+| model against transistors at +0.5 uA, 256 clocks | at most 0.01 | 0.0039 | tt | model and extracted core |
+| zero-input offset current at 85 C (stretch, gates nothing) | at most 1 nA | 3.42 nA, missed | tt at 85 C | model |
+| decimator bench, failed checks | 0 | 0 |  | RTL and model |
+| decimator outputs unknown after reset, Icarus | 0 | 0 |  | RTL |
+| routing violations, stock OpenROAD flow | 0 | 0 |  | layout of the logic |
 | setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 438 ns and 0.175 ns | | layout of the logic |
-| drawn core area (own row) | at most 100000 um2 | 61616 um2 | | layout |
+| drawn core area (own row) | at most 100000 um2 | 68294 um2 | | layout |
 | DRC, LVS and extraction of the five drawn cells | clean, match | clean, match | | layout |
 
-The figures come from `.ci/run` on a clean clone of commit 7dd4439 with an
-empty HOME, which ran `make test`. Both `signoff run
-signoff/mahcurrentadc.toml` and `signoff run signoff/modulator.toml` gave
-SIGNOFF PASS: every row of the specification was measured and met, except
-the stretch row offset_current, which is printed and gates nothing. The four
-planted faults were caught: the conveyor amplifier's swapped inputs
-(we_shift), a fifth output unit in the conveyor's positive branch mirror
-(inl through the model, 132 to 138 LSB), a
-DAC unit wired to its dummy's node in the layout (lvs:dac) and sto and rst
-swapped in the decimator (decimator_bench). At tt the whole channel stored
-codes 25, 77, 127, 178 and 230 over 256 clocks at -1, -0.5, 0, +0.5 and
-+1 uA, against 25.6, 76.8, 128, 179.2 and 230.4 for an ideal modulator, and
-the model 179 at +0.5 uA from the same start. That run took 98.9 minutes
-of CPU and 18.4 minutes on 8 cores, over the 80 minutes of CPU that CI
-allows itself (chain_cpu in `signoff/pending`).
+The figures come from `.ci/run` on a clean clone of commit d2eca97 with an
+empty HOME, which ran `make test`. `signoff run signoff/mahcurrentadc.toml`
+gave SIGNOFF OPEN: every row of the specification was measured and met
+except the stretch row offset_current, which is printed and gates nothing,
+and the four project rows that fail (the DAC's three charges inside the
+modulator and the comparator's Q stretch) stand in `signoff/pending`.
+`signoff run signoff/modulator.toml` gave SIGNOFF PASS. The four planted
+faults were caught: the conveyor amplifier's swapped inputs (we_shift), a
+fifth output unit in the conveyor's positive branch mirror (inl through the
+model), a DAC unit wired to its dummy's node in the layout (lvs:dac) and
+sto and rst swapped in the decimator (decimator_bench). At tt the whole
+channel counted 25, 76, 127, 178 and 229 ones over 256 clocks at -1, -0.5,
+0, +0.5 and +1 uA, against 25.6, 76.8, 128, 179.2 and 230.4 for an ideal
+modulator. That run took 257.2 minutes of CPU and 43.3 minutes on 8
+cores, over the 80 minutes of CPU that CI allows itself (chain_cpu in
+`signoff/pending`).
+
+The whole channel's INL on the transistors, from its charge-balance
+densities at nine inputs (`make inl`, Runs outside CI), is 6.27 LSB at tt
+and 8.72 LSB at ss_cold, over the 4 LSB that the model meets; most of it is
+the comparator's Q stretch, listed as transistor_inl in `signoff/pending`.
 
 Rows still open, with their best figures and reasons, are in `signoff/pending`.
 The datasheet (doc/datasheet.rst) gives the same figures by corner, the

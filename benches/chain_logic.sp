@@ -3,8 +3,7 @@ whole channel with its logic, the decimator in Icarus through d_cosim
 .include benches/decimator_frame.inc
 
 .param iin = 0
-* The decimator's bridges cut trtol to 1, so this deck takes about twice
-* the chain's CPU time.
+* The decimator's bridges cut trtol to 1, as chain.sp sets it.
 .option method=trap reltol=1e-3 klu rshunt=1e12
 .control
 save v(dec_code) v(q) v(vddd)

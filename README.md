@@ -185,11 +185,13 @@ make flow                           # the logic through the stock OpenROAD flow 
 ```
 
 `make convert` is the transistor-level conversion (schematic conveyor, clock
-generator and level-down, extracted core), about 5 minutes of CPU for 268
-clocks. The chain bench behind it counts the ones of q in the deck at the
-rising CLK edges that the decimator samples; `chain_logic` runs the same
-channel with the decimator in Icarus through d_cosim, at about twice the
-CPU time, and its row checks that the two counts agree. `make convert-model` runs the model bench at one corner: its block
+generator and level-down, extracted core), about 10 minutes of CPU for 268
+clocks when it completes at its first attempt. The chain bench behind it
+counts the ones of q in the deck at the rising CLK edges that the decimator
+samples; `chain_logic` runs the same channel with the decimator in Icarus
+through d_cosim, and its row checks that the two counts agree.
+
+`make convert-model` runs the model bench at one corner: its block
 runs (about a minute of CPU), the 41-step INL and the offset, and one
 4096-clock conversion at IIN, whose code it prints last.
 
@@ -219,7 +221,7 @@ are never edited here. Project rows of our own (budget shares, the open-pin
 margin, the conveyor's copy linearity and load cascode, the integrator's
 output current and summing-node excursion, the DAC's pulse charges alone and
 inside the modulator, the comparator's Q stretch, the clock gap, the power-up
-conversion) are in `signoff/mahcurrentadc.toml`.
+conversion, the decimator's code against the counted ones) are in `signoff/mahcurrentadc.toml`.
 
 ## Error budget
 

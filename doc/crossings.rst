@@ -215,25 +215,29 @@ The transistors' INL
 The target runs the charge-balance deck (``benches/balance.sp``: 256-clock
 frames whose ends sit in the same DAC state, reltol 1e-4, 20 ns maximum
 step) at nine inputs and each corner, and the model's balance at the same
-inputs (``model_balance``). The runs were made on commit ed9242b (the
-model's on e52f48e, whose model and blocks are the same). The deviation
-from the ideal density is in LSB of 12 bits; INL is what is left after the
-line through the two ends.
+inputs (``model_balance``). The tt and ss_cold runs were made on commit
+ed9242b (the model's on e52f48e, whose model and blocks are the same), and
+the ff_hot runs, the channel's and the model's, on commit e4614b6, whose
+balance deck, model and blocks are those of ed9242b. The deviation from the
+ideal density is in LSB of 12 bits; INL is what is left after the line
+through the two ends. At zero input the deviation is the channel's offset:
+2.5 uA times the deviation over 4096 gives -9.05 nA at tt, -9.00 nA at
+ss_cold and -9.66 nA at ff_hot, negative for a density under one half.
 
 =======  ======  ======  ======  ======  ======  ======  ======  ======  ======  =======  =====
 corner   -1 uA   -0.75   -0.5    -0.25   0       +0.25   +0.5    +0.75   +1 uA   INL      model
 =======  ======  ======  ======  ======  ======  ======  ======  ======  ======  =======  =====
 tt       3.81    -1.89   -7.86   -9.01   -14.83  -16.17  -22.34  -22.71  -22.70  6.27     0.13
 ss_cold  1.45    -3.71   -10.39  -10.52  -14.75  -14.13  -21.20  -18.79  -17.12  8.72     0.70
-ff_hot   5.04    (1)     (1)     -7.97   -15.82  -18.86  (1)     (1)     (1)     (1)      0.75
+ff_hot   5.04    -0.27   -5.77   -7.97   -15.82  -18.86  -23.74  -25.56  -27.45  4.61     0.75
 =======  ======  ======  ======  ======  ======  ======  ======  ======  ======  =======  =====
 
-Every tt run and all but one at ss_cold completed at its first attempt,
-each in 10 to 20 minutes on a machine that ran other work (their CPU time
-was not measured). At ff_hot every run stopped at 20 ns and most at 5 ns
-too, and the five runs still going (four of them at their third attempt)
-were stopped when CI needed the cores (1), so the ff_hot row is
-incomplete. Both finished corners miss the 4 LSB of the INL row, which the
-model meets; the design notes (The transistors' INL) give the likely cause. The 4096-clock
-conversions of ``make conversion`` have not been run: at the balance's
-settings each would take several hours of CPU.
+Every tt run and all but one at ss_cold completed at its first attempt, each
+in 10 to 20 minutes on a machine that ran other work (their CPU time was not
+measured). At ff_hot eight of the nine runs stopped at vbn at 20 ns; four
+completed at 5 ns and four at 2 ns, and the nine took 40 minutes on 8 cores
+while the model bench shared them (CPU time not measured). All three corners
+miss the 4 LSB of the INL row, which the model meets; the design notes (The
+transistors' INL) give the likely cause. The 4096-clock conversions of
+``make conversion`` have not been run: at the balance's settings each would
+take several hours of CPU.

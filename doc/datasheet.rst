@@ -100,10 +100,18 @@ and valid.
 
 The frame timer asserts the decimator's sto and rst together on the last
 clock of every frame of 4096 clocks, so every frame holds exactly 4096 bits
-and code changes on that clock. q changes 31 to 47 ns after the falling CLK
-edge (clk_out_min_ns and clk_out_max_ns of the comparator bench over the
-three corners), half a clock before the rising edge that samples it, and
-the flow's constraints take bit_in from 21 to 61 ns after the falling edge.
+and code changes on that clock. In the comparator bench (extracted
+comparator, clock generator and level-down, an ideal CLK edge, inputs at
+least 2 mV from the threshold, the level-down's own 10 fF of wire) the
+level-down's output changes 31 to 47 ns after the falling CLK edge over the
+three corners (clk_out_min_ns and clk_out_max_ns). That is not the timing of
+q at the channel's pin: inside the channel the comparator also decides
+inputs nearer its threshold, where its latch takes longer, CLK comes from
+the core's own driver and q carries the core's load, so q can change later
+than 47 ns, the more so at ss_cold, the slowest corner. No run here has
+measured q's latest edge at the pin. The decimator samples q half a clock
+after the falling edge, and the flow's constraints take bit_in from 21 to 61
+ns after it.
 
 Operating conditions
 --------------------
@@ -202,7 +210,7 @@ corner) or logic (RTL, or the logic's layout from the stock flow).
      - at most 4 LSB
      - 6.27 LSB, missed
      - 8.72 LSB, missed
-     - not finished
+     - 4.61 LSB, missed
      - extracted (``make inl``)
    * - model density against the transistors', +0.5 uA, 256 clocks
      - at most 0.01
@@ -212,10 +220,16 @@ corner) or logic (RTL, or the logic's layout from the stock flow).
      - model, extracted
    * - zero-input offset current (stretch)
      - at most 1 nA at 85 C
-     - 3.60 nA (3.42 nA at 85 C)
-     - 1.61 nA
-     - 5.06 nA
+     - -3.60 nA (-3.42 nA at 85 C)
+     - -1.61 nA
+     - -5.06 nA
      - model
+   * - zero-input offset current, charge balance of 256 clocks
+     - at most 1 nA at 85 C
+     - -9.05 nA
+     - -9.00 nA
+     - -9.66 nA
+     - extracted (``make inl``)
    * - input-referred current noise, 4096-clock count (estimate)
      -
      - 58 pA RMS
@@ -357,17 +371,24 @@ The model's parameters at each corner, from its block runs:
      - 13 pS, 1.1 and 8.1 nS
      - 9.2 pS, 0.69 and 6.6 nS
 
-The comparator's offset is found to 0.25 mV, the step of its climbing
-input. The zero-input offset is mostly half the DAC imbalance, which the
-channel reads as an input current (I+ - I-)/2 at zero input: 3.7 nA at tt.
+The comparator's offset is found to 0.25 mV, the step of its climbing input.
+The zero-input offset current is the input that the channel reads at zero
+input, 2.5 uA x (density - 1/2) with Iref at its nominal 1.25 uA, so a
+negative figure is a density under one half. The model's offset is half the
+DAC's imbalance, 3.7 nA in size at tt (half of 0.59 % of 1.25 uA). The
+transistors' is more than twice as large, because the Q stretch also lowers
+the density at zero input, which the model does not carry (Open items).
 
 The figures come from ``.ci/run`` (which runs ``make test``) on a clean
 clone of commit d2eca97 with an empty HOME, and the noise and the plots from
 ``make plots`` in that clone after it. The transistors' INL comes from
-``make inl`` on commit ed9242b, whose blocks are those of d2eca97 (Runs
-outside CI); its ff_hot runs did not finish. The model's figures at ss_cold
-and ff_hot are at their corners' own temperatures, and its offset at 85 C
-is the tt corner run at 85 C, as the stretch row asks.
+``make inl`` on commit ed9242b at tt and ss_cold and on commit e4614b6 at
+ff_hot, whose blocks are those of d2eca97 (Runs outside CI); the
+transistors' zero-input offset is read from the same runs. The signs of the
+model's offsets come from the model bench at the three corners on commit
+e4614b6, which gave the same magnitudes as CI. The model's figures at
+ss_cold and ff_hot are at their corners' own temperatures, and its offset at
+85 C is the tt corner run at 85 C, as the stretch row asks.
 
 Noise
 -----
@@ -545,10 +566,13 @@ over the corners), so every pair of DAC pulses leaves about 16 fC in the
 summing node, and the transistors' charge-balance densities bow by several
 LSB between the ends (INL above), while the model, which takes one delay for
 both edges, reads about 1 LSB. The zero-input offset current misses the
-stretch goal of 1 nA at 85 C (3.35 nA at tt, model), because the DAC's
-imbalance of 0.27 to 0.81 % is far above the 0.04 % that the offset budget
-gives it; it meets its own limit of 2 %. The DAC's imbalance sigma rose with
-the restack to 0.92 % at tt (30 samples) and reads just over 1 % at -40 C.
-CI takes more CPU time than its 80-minute ceiling, nearly all of it in
-whole-channel transient runs. The reasons and best figures are kept in
+stretch goal of 1 nA at 85 C: -3.42 nA at tt through the model and -9.05 to
+-9.66 nA on the transistors. It has two causes. The DAC's imbalance of 0.27
+to 0.81 % is far above the 0.04 % that the offset budget gives it (it meets
+its own limit of 2 %), and it is nearly all of the model's figure. The Q
+stretch lowers the density at zero input, where the DAC state changes most
+often, and gives most of the rest. The DAC's imbalance sigma rose with the
+restack to 0.92 % at tt (30 samples) and reads just over 1 % at -40 C. CI
+takes more CPU time than its 80-minute ceiling, nearly all of it in whole-
+channel transient runs. The reasons and best figures are kept in
 ``signoff/pending``.

@@ -802,7 +802,7 @@ that it then gave signoff as ``--out``. The log now sits beside the folder
 (``SENSOR_MAP_OUT.log``), as ``make crossings`` does.
 
 Chain runs without the decimator
--------------------------------
+--------------------------------
 After the restack the CI run of commit ba03433 took 227.6 minutes of CPU
 (43.5 minutes on 8 cores), and its 13 chain runs and the 3 agreement runs
 of the same deck took 620 to 780 s each, twice what they took before. On a
@@ -846,27 +846,34 @@ next thing to mend.
 
 The transistors' INL
 --------------------
-``make inl`` (commit ed9242b) ran the whole channel at nine inputs from -1
+``make inl`` (commit ed9242b at tt and ss_cold, e4614b6 at ff_hot, with the
+same deck and blocks) ran the whole channel at nine inputs from -1
 to +1 uA, 256-clock frames of the charge-balance deck (reltol 1e-4, 20 ns
 maximum step). The deviations from the ideal density, in LSB of 12 bits,
 and what is left after the line through the two ends is taken off:
 
-=======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-corner   -1     -0.75  -0.5   -0.25  0      +0.25  +0.5   +0.75  +1     INL
-=======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-tt       3.81   -1.89  -7.86  -9.01  -14.83 -16.17 -22.34 -22.71 -22.70
-fit      0      -2.39  -5.05  -2.88  -5.39  -3.41  -6.27  -3.32  0      6.27
-ss_cold  1.45   -3.71  -10.39 -10.52 -14.75 -14.13 -21.20 -18.79 -17.12
-fit      0      -2.84  -7.19  -5.01  -6.91  -3.97  -8.72  -3.99  0      8.72
-=======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+=======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+corner   -1      -0.75   -0.5    -0.25   0       +0.25   +0.5    +0.75   +1      INL
+=======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+tt       3.81    -1.89   -7.86   -9.01   -14.83  -16.17  -22.34  -22.71  -22.70
+fit      0       -2.39   -5.05   -2.88   -5.39   -3.41   -6.27   -3.32   0       6.27
+ss_cold  1.45    -3.71   -10.39  -10.52  -14.75  -14.13  -21.20  -18.79  -17.12
+fit      0       -2.84   -7.19   -5.01   -6.91   -3.97   -8.72   -3.99   0       8.72
+ff_hot   5.04    -0.27   -5.77   -7.97   -15.82  -18.86  -23.74  -25.56  -27.45
+fit      0       -1.24   -2.68   -0.82   -4.61   -3.58   -4.41   -2.17   0       4.61
+=======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
 
-Both miss the 4 LSB of the INL row, which the model meets. The whole
-middle lies 2 to 9 LSB below the line, as the Q stretch predicts: the
-comparator holds every one 6 to 9 ns too long, and each change of the DAC
+All three miss the 4 LSB of the INL row, which the model meets. The whole
+middle lies 1 to 9 LSB below the line, as the Q stretch predicts: the
+comparator holds every one 4 to 9 ns too long, and each change of the DAC
 state then leaves the pair charge in the summing node, most often in the
-middle of the range. On top of that bow, the inputs of -0.5, 0 and +0.5 uA
-(densities 0.3, 0.5 and 0.7) lie 2 to 4 LSB below their neighbours at both
-corners. The transition count alone does not give that pattern, and its
+middle of the range. The same stretch lowers the density at zero input,
+so the transistors' zero-input offset, 2.5 uA times the deviation over
+4096, reads -9.05 nA at tt, -9.00 nA at ss_cold and -9.66 nA at ff_hot,
+where the model, which carries the DAC's imbalance and not the stretch,
+reads -3.60, -1.61 and -5.06 nA. On top of that bow, the inputs of -0.5,
+0 and +0.5 uA (densities 0.3, 0.5 and 0.7) lie 1 to 5 LSB below their
+neighbours at all three corners. The transition count alone does not give that pattern, and its
 cause has not been found. The Q stretch is the next repair
 (``signoff/pending``, comparator_stretch and transistor_inl).
 

@@ -412,3 +412,10 @@ test or run.
        notes, Porous sensors of a few microfarads under 45 degrees).
      - ``make sensor-map`` (datasheet, Sensors); the conveyor rows in CI
 
+   * - R13
+     - The datasheet gave the transistors' INL at ff_hot as unfinished,
+       the model's offset alone, and a bench's 47 ns as q's timing at the
+       pin.
+     - medium
+     - Corrected from own runs (``make inl``, model bench).
+     - datasheet, Results and Pins

@@ -36,9 +36,11 @@ foreach file [list $slow_lib $fast_lib {*}$sources] {
 set sdc [file join $dir channel_logic.sdc]
 spit $sdc {# channel_logic at 1 MHz
 
-# Comparator q (bit_in) after the falling clock edge, in ns. The comparator
-# bench measured 31.1 to 51.0 ns at the level-down output over tt, ss_cold and
-# ff_hot (clk_out_min_ns, clk_out_max_ns); these bounds add 10 ns either side.
+# Comparator q (bit_in) after the falling clock edge, in ns: 10 ns either
+# side of what the comparator bench read at the level-down's output over tt,
+# ss_cold and ff_hot when these bounds were set (31.1 to 51.0 ns); it now
+# reads 30.8 to 46.9 ns (datasheet, Pins). q inside the channel, deciding
+# inputs nearer the threshold, can be later, and no run here measures it.
 set bit_in_delay_max 61
 set bit_in_delay_min 21
 

@@ -73,7 +73,8 @@ ff_hot (ff, 85 C, 3.6 V, 1.32 V core).
 | vdda current at zero input, 3.3 V, 27 C | at most 65 uA | 29.6 uA | tt | extracted core |
 | INL, 41 steps of 4096 clocks, endpoint fit | at most 4 LSB | 1.30 LSB | ff_hot | model |
 | model against transistors at +0.5 uA, 256 clocks | at most 0.01 | 0.0039 | tt | model and extracted core |
-| zero-input offset current at 85 C (stretch, gates nothing) | at most 1 nA | 3.42 nA, missed | tt at 85 C | model |
+| zero-input offset current at 85 C (stretch, gates nothing) | at most 1 nA | -3.42 nA, missed | tt at 85 C | model |
+| zero-input offset current, 256-clock charge balance (`make inl`) | at most 1 nA at 85 C | -9.66 nA, missed | ff_hot | extracted core |
 | decimator bench, failed checks | 0 | 0 |  | RTL and model |
 | decimator outputs unknown after reset, Icarus | 0 | 0 |  | RTL |
 | routing violations, stock OpenROAD flow | 0 | 0 |  | layout of the logic |
@@ -99,9 +100,15 @@ cores, over the 80 minutes of CPU that CI allows itself (chain_cpu in
 `signoff/pending`).
 
 The whole channel's INL on the transistors, from its charge-balance
-densities at nine inputs (`make inl`, Runs outside CI), is 6.27 LSB at tt
-and 8.72 LSB at ss_cold, over the 4 LSB that the model meets; most of it is
-the comparator's Q stretch, listed as transistor_inl in `signoff/pending`.
+densities at nine inputs (`make inl`, Runs outside CI, not part of CI), is
+6.27 LSB at tt, 8.72 LSB at ss_cold and 4.61 LSB at ff_hot: every corner
+misses the 4 LSB that the model meets, most of it the comparator's Q
+stretch, listed as transistor_inl in `signoff/pending`. The same runs give
+the transistors' zero-input offset in the table above, -9.05 nA at tt to
+-9.66 nA at ff_hot, against the model's -3.42 nA at 85 C: the offsets are
+the input current that the channel reads at zero input, negative for a
+ones density under one half, and the Q stretch gives most of the
+difference.
 
 Rows still open, with their best figures and reasons, are in `signoff/pending`.
 The datasheet (doc/datasheet.rst) gives the same figures by corner, the

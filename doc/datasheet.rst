@@ -573,6 +573,6 @@ its own limit of 2 %), and it is nearly all of the model's figure. The Q
 stretch lowers the density at zero input, where the DAC state changes most
 often, and gives most of the rest. The DAC's imbalance sigma rose with the
 restack to 0.92 % at tt (30 samples) and reads just over 1 % at -40 C. CI
-takes more CPU time than its 80-minute ceiling, nearly all of it in whole-
-channel transient runs. The reasons and best figures are kept in
+takes more CPU time than its 80-minute ceiling, nearly all of it in
+whole-channel transient runs. The reasons and best figures are kept in
 ``signoff/pending``.

@@ -867,14 +867,13 @@ All three miss the 4 LSB of the INL row, which the model meets. The whole
 middle lies 1 to 9 LSB below the line, as the Q stretch predicts: the
 comparator holds every one 4 to 9 ns too long, and each change of the DAC
 state then leaves the pair charge in the summing node, most often in the
-middle of the range. The same stretch lowers the density at zero input,
-so the transistors' zero-input offset, 2.5 uA times the deviation over
-4096, reads -9.05 nA at tt, -9.00 nA at ss_cold and -9.66 nA at ff_hot,
-where the model, which carries the DAC's imbalance and not the stretch,
-reads -3.60, -1.61 and -5.06 nA. On top of that bow, the inputs of -0.5,
-0 and +0.5 uA (densities 0.3, 0.5 and 0.7) lie 1 to 5 LSB below their
-neighbours at all three corners. The transition count alone does not give that pattern, and its
-cause has not been found. The Q stretch is the next repair
+middle of the range. The same stretch lowers the density at zero input, so
+the transistors' zero-input offset is more than twice the model's, which
+carries the DAC's imbalance and not the stretch (Runs outside CI, The
+transistors' INL). On top of that bow, the inputs of -0.5, 0 and +0.5 uA
+(densities 0.3, 0.5 and 0.7) lie 1 to 5 LSB below their neighbours at all
+three corners. The transition count alone does not give that pattern, and
+its cause has not been found. The Q stretch is the next repair
 (``signoff/pending``, comparator_stretch and transistor_inl).
 
 Unit maps of the drawn core
